@@ -1,0 +1,49 @@
+SHELL := bash
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup build convert trim test check signoff pending clean
+
+.DEFAULT_GOAL := all
+include mk/ctrl.mk
+
+all: build convert
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+build: spice/cdac_p.spice spice/cdac_n.spice ctrl
+
+spice/cdac_p.spice spice/cdac_n.spice: scripts/gen_cdac.py radix_sar/arrays.py
+	$(PYTHON) scripts/gen_cdac.py
+
+convert: build
+	signoff sim signoff/adc.toml convert --corner $(CORNER)
+
+TRIM_DITHERS ?= 0 2 4 6
+
+trim: build
+	RADIX_SAR_DITHERS="$(TRIM_DITHERS)" signoff sim signoff/adc.toml weights --corner $(CORNER)
+	@mkdir -p build/trim
+	cp build/signoff/adc.sim.weights/spec/weights/$(CORNER)/weight_table.txt build/trim/weight_table_$(CORNER).txt
+	@cat build/trim/weight_table_$(CORNER).txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: setup build test signoff pending
+
+clean:
+	rm -rf build

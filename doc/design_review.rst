@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and again by a second
+reading of the plan and the specification. Each finding below was worked
+through the plan's own arithmetic. No limit of the specification was eased.
+The last column names the test or bench that shows the case, or the part that
+will show it once it is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - With Ct = 1085 units one unit was 0.944 LSB, so re-quantising onto 1024
+       codes left 60 codes two intervals wide and 8 missing codes.
+     - high
+     - One unit is the code's LSB. The weight table is held in 1/8 unit and the
+       sum is truncated to whole units.
+     - ``tests/test_code.py`` (fine ramp hits every code once, unit widths);
+       the model's dnl and missing_codes rows are not built yet.
+   * - R2
+     - A PMOS-input StrongARM rests both outputs low, which is the forbidden
+       input of a NAND latch.
+     - high
+     - NOR latch with active-high set and reset, equal loads on both outputs.
+     - comparator bench prints q and q_b in the middle of the low phase for
+       both signs (correct at 0.15, 0.4 and 0.7 V, ss_cold, schematic);
+       convert bench includes 0.3 V.
+   * - R3
+     - Redundancy column and settling budget indexed one step early.
+     - medium
+     - Budget of 23, 13, 7, 4, 3 and 1 unit for steps 1 to 6, 0.25 unit for
+       steps 7 to 10, 43 units for the shift.
+     - dac_settle bench (worst error against this budget).
+   * - R4
+     - About 100 ungated flip-flops draw about 65 uW of clock power at 16 MHz,
+       more than the logic budget.
+     - high
+     - Registers that load once per conversion sit behind the kit's clock-gate
+       cell; logic budget 90 uW.
+     - not yet shown: the flow's logic_power row (flow not built).
+   * - R5
+     - SNDR budget built on ideal 10-bit quantization (same cause as R1).
+     - medium
+     - As R1.
+     - not yet shown: the model's sndr row (model not built).
+   * - R6
+     - The latch starts near vdd/2 from an operating point.
+     - low
+     - The controller reads the latch only after an evaluation. Benches give
+       one evaluation before the first read.
+     - comparator bench (an evaluation of the other sign first); power bench
+       takes idle current from a transient.
+   * - R7
+     - Untrimmed gain at the cap corners, with 70 units of fixed load, gave
+       +2.1 % at ff_hot.
+     - medium
+     - Every top-plate load counted and kept small. The main rows judge
+       untrimmed codes within 32 LSB.
+     - convert bench at every corner: the untrimmed codes are at most 20.4,
+       27.4 and 20.1 LSB off at tt, ss_cold and ff_hot (schematic).
+   * - R8
+     - Comparator offset depends on common mode, and the last decisions'
+       common mode depends on the path.
+     - medium
+     - The model takes offset as a function of common mode.
+     - comparator_offset bench prints offset at 0.2, 0.4 and 0.6 V (sigma
+       4.85, 4.18 and 3.96 mV at tt, 30 samples, schematic); the model's use
+       of it is not built yet.
+   * - R9
+     - Returning the DAC on the edge that closes the switches throws a
+       floating plate toward -0.61 V on entry to test mode.
+     - high
+     - Switches close on the rising edge of cycle 0, the DAC returns on its
+       falling edge.
+     - weights bench prints the minimum of top_p in the first test-mode
+       conversion after a conversion at 0 V: -363, -271 and -426 mV at
+       tt, ss_cold and ff_hot (schematic), a dip of about 3 ns while the test switch is
+       closed and pulls the plate back, not a floating plate.
+   * - R10
+     - Off-leakage at ff_hot and switch conductance at ss_cold mid-rail were
+       not shown.
+     - medium
+     - Budgets of 0.25 LSB of droop in 700 ns and 2.5 kohm, the largest
+       from 0 to 1.2 V at ss_cold. The plan's 1.5 kohm at mid-rail was moved
+       with its reason: with 1 kohm of source, 2.5 kohm still gives 23 time
+       constants of tracking where 11 bits need 8. The P plate's test switch
+       is a standard-Vt NMOS, since its second transmission gate drooped
+       0.315 LSB.
+     - sample_switch bench (on-resistance sweep, hold droop of one plate and
+       of the P plate with both switches).
+   * - R11
+     - Unit step against LSB (same as R1).
+     - high
+     - As R1. The smaller unit that was proposed was not taken.
+     - as R1.
+   * - R12
+     - 0.3 mV of comparator noise leaves about 1 dB of SNDR margin.
+     - medium
+     - Comparator noise budget of 0.25 mV rms at ff_hot.
+     - comparator_noise bench (a .noise estimate, labelled as one: 228 uV
+       rms at ff_hot, schematic) and its own row; the model's sndr row is
+       not built yet.
+   * - R13
+     - Logic power (same as R4).
+     - high
+     - As R4.
+     - as R4.
+   * - R14
+     - About 44 us of whole-converter transient a corner may not fit CI.
+     - medium
+     - The CPU time of one conversion is measured first and benches are split
+       by it.
+     - CPU time recorded in the design notes (Simulation time) with the run
+       that made it: 159 s of transient analysis for the convert bench's
+       five conversions at tt, with eight simulations on eight cores. The benches are not split yet; the dc and
+       weights benches each run their own trim.
+   * - R15
+     - Steps 7 to 10 have no redundancy (same as R3).
+     - medium
+     - Settling budget of 0.25 unit there.
+     - dac_settle bench; the model run with a settling error on step 9 is not
+       built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - S1
+     - With one trimmed weight 1/8 unit off a whole unit, the decisions of the
+       paths on the two sides of its transition fall on grids offset by 1/8,
+       and one code is 1.75 units wide.
+     - high
+     - A fine sub-DAC of 1/8, 1/4 and 1/2 unit, coupled to top_p through a
+       bridge unit, is set with step 6 to the fraction of the running sum,
+       which is taken out of the sum, so later decisions fall on whole codes.
+     - ``tests/test_code.py`` (the case itself: every code 1 unit wide);
+       dac_settle bench measures the fine steps, and the project's row
+       fine_half_step holds the half-unit step to 0.45 to 0.55 unit (0.4915,
+       0.4929 and 0.4869 at tt, ss_cold and ff_hot, schematic).
+   * - S2
+     - Each test-mode residue is quantised to one unit, so averaging over
+       noise alone cannot resolve a weight to 1/8 unit.
+     - high
+     - In test mode the fine sub-DAC takes a dither code. ``make trim``
+       and every bench's trim average residues over dither codes 0, 2, 4 and
+       6 eighths (with 0 and 4 alone, W1 came back 5 units high at ff_hot).
+       Open: in the noise-free
+       model the error of each lower weight climbs into the weights above
+       it, up to 1.1 unit on W1 with four dither codes (design notes, Weight
+       extraction).
+     - ``tests/test_extract.py`` (known-answer array, unequal weights in both
+       orders, even code widths with the extracted table).
+   * - S3
+     - At the low-capacitance corner 1.2 V read above code 1023 and was
+       clamped.
+     - medium
+     - Fewer fixed units on each side (now Fp 113, Fn 22 with the shift at
+       513 units, after the comparator grew), so 1.2 V stays below code 1023
+       at the low-capacitance corner. The dc bench's end inputs are 0 and
+       1.2 V.
+     - the project's row range_top (dc.top_code at most 1022 at every
+       corner): 995, 987 and 1007 at tt, ss_cold and ff_hot
+       (dc bench, schematic).

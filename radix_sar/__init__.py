@@ -1,0 +1,1 @@
+"""Model, weight extraction and trim of the bao-radix-sar converter."""

@@ -1,0 +1,33 @@
+"""Unit counts of the capacitor groups, the one table the arrays and the model share."""
+
+from .code import NOMINAL_UNITS, mid_scale
+
+UP_STEPS = (2, 4, 5, 6, 7, 8, 9, 10)
+DOWN_N_STEPS = (1, 3)
+TRIM_UNITS = (1, 2, 4, 8, 16, 32)
+SHIFT_UNITS = 513
+# the untrimmed converter (trim_offset at 32) reads 8 codes high with this
+# shift, which centres its error band: the gain must sit near -2 % so that
+# 1.2 V stays below code 1023 at the low-capacitance corner
+BALANCED_TRIM = mid_scale(NOMINAL_UNITS) - SHIFT_UNITS
+FIXED_P_UNITS = 113
+FIXED_N_UNITS = 22
+BRIDGE_UNITS = 1
+FINE_UNITS = (1, 2, 4)
+
+P_GROUPS = (
+    [(f"dp{step}", units) for step, units in enumerate(NOMINAL_UNITS, 1)]
+    + [(f"up{step}", NOMINAL_UNITS[step - 1]) for step in UP_STEPS]
+    + [("vss", FIXED_P_UNITS)]
+)
+N_GROUPS = (
+    [(f"dn{step}", NOMINAL_UNITS[step - 1]) for step in DOWN_N_STEPS]
+    + [("s", SHIFT_UNITS)]
+    + [(f"t{bit}", units) for bit, units in enumerate(TRIM_UNITS)]
+    + [("vss", FIXED_N_UNITS)]
+)
+FINE_GROUPS = [(f"q{units}", units) for units in FINE_UNITS]
+
+
+def side_units(groups):
+    return sum(units for _, units in groups)

@@ -1,0 +1,239 @@
+"""Transistor-level benches run as signoff commands, and the convert bench's figures.
+
+    python3 -m radix_sar.bench convert   after benches/convert.sp, in its run folder
+    python3 -m radix_sar.bench weights   test-mode trim, weights against the array
+    python3 -m radix_sar.bench dc        trim, then eight dc inputs
+
+Each transistor run is one ngspice deck built around benches/include/converter.spi,
+with the controller in Icarus; its conversions come back as records.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .code import NOMINAL_WEIGHTS, OFFSET_MID, Setting, EIGHTHS
+from .extract import (RecordError, extract_weights, mean_residue, offset_code, parse_records,
+                      weight_sequence)
+from .measure import (MeasureError, array_groups, capacitance_weights, endpoint_error,
+                      full_scale_code, gain_error_pct, read_levels, untrimmed_error, weight_errors)
+
+ROOT = Path(__file__).resolve().parents[1]
+CONVERTER = ROOT / "benches" / "include" / "converter.spi"
+COSIM = ROOT / "build" / "sar_ctrl_cosim.vvp"
+CONVERT_LEVELS = 5
+DC_LEVELS = (0.0, 0.17, 0.34, 0.51, 0.69, 0.86, 1.03, 1.2)
+FIRST_START_NS = 187.5
+CONVERSION_NS = 1000.0
+TAIL_NS = 150.0
+# four dither codes: with two, each lower weight's error climbed into the
+# ones above it, and W1 came back 5 units high at ff_hot
+TRIM_DITHERS = (0, 2, 4, 6)
+DITHER_VARIABLE = "RADIX_SAR_DITHERS"
+
+
+class BenchError(RuntimeError):
+    """A transistor run that failed or gave no usable result."""
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this under signoff")
+    return value
+
+
+class Runs:
+    """Decks in the signoff run folder, each one ngspice process."""
+
+    def __init__(self):
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.vref = float(environment("SIGNOFF_VREF"))
+        if not COSIM.exists():
+            raise BenchError(f"{COSIM} is not built; run make build first")
+        link = self.folder / "sar_ctrl_cosim.vvp"
+        if not link.exists():
+            link.symlink_to(COSIM)
+        converter = CONVERTER.read_text().replace("$ROOT", str(ROOT))
+        (self.folder / "converter.spi").write_text(converter)
+
+    def run(self, name, settings, levels, trim=None, probes=""):
+        """Conversions at the given test settings (None: normal mode) and input levels."""
+        count = len(settings)
+        schedule = self.folder / f"{name}_tests.txt"
+        schedule.write_text("".join(
+            "0 0 0 0\n" if setting is None else
+            f"1 {setting.bit} {setting.force} {setting.dither}\n" for setting in settings))
+        trim_args = ""
+        if trim is not None:
+            weights, offset = trim
+            (self.folder / f"{name}_trim.txt").write_text(
+                " ".join(str(weight) for weight in weights[:5]) + f" {offset}\n")
+            trim_args = f' "+trim:{name}_trim.txt"'
+
+        points = [f"0 {levels[0]}"]
+        for index in range(1, count):
+            change = FIRST_START_NS + index * CONVERSION_NS - 40.0
+            points.append(f"{change:.1f}n {levels[index - 1]} {change + 1:.1f}n {levels[index]}")
+        stop = FIRST_START_NS + count * CONVERSION_NS + TAIL_NS
+
+        deck = self.folder / f"{name}.sp"
+        records = self.folder / f"{name}_records.txt"
+        records.unlink(missing_ok=True)
+        deck.write_text(f"""{name} run of the converter on transistors
+.include {self.header}
+.include {self.netlist}
+.include converter.spi
+.model sar_ctrl_logic d_cosim simulation="ivlng" delay=300p
++ sim_args=["sar_ctrl_cosim.vvp" "+records:{name}_records.txt" "+tests:{name}_tests.txt"{trim_args}]
+vinput vin_src 0 pwl({' '.join(points)})
+.control
+set num_threads=1
+save v(sample_n) v(xcore.top_p) v(xcore.top_n)
+tran 1n {stop:.1f}n
+rusage trantime
+{probes}
+.endc
+.end
+""")
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    stdout=output, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or "\nError" in text or "FATAL" in text:
+            raise BenchError(f"{deck.name} failed (exit {result.returncode}); see {log}")
+        if not records.exists():
+            raise BenchError(f"{deck.name} wrote no records; see {log}")
+        return parse_records(records.read_text(), expected=count, test_only=False), text
+
+    def array(self):
+        return capacitance_weights(array_groups(Path(self.netlist).read_text()))
+
+
+def dithers():
+    """Dither codes of the trim, four unless RADIX_SAR_DITHERS names others."""
+    text = os.environ.get(DITHER_VARIABLE)
+    if text is None:
+        return TRIM_DITHERS
+    try:
+        codes = tuple(int(word) for word in text.split())
+    except ValueError:
+        raise BenchError(f"{DITHER_VARIABLE}={text!r} is not a list of dither codes") from None
+    if not codes or any(not 0 <= code < EIGHTHS for code in codes):
+        raise BenchError(f"{DITHER_VARIABLE}={text!r}: codes must lie in 0..{EIGHTHS - 1}")
+    return codes
+
+
+def probe(text, name):
+    """A value that a deck printed as 'name = value'."""
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            try:
+                return float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                raise BenchError(f"{name} is not a number: {line.strip()!r}") from None
+    raise BenchError(f"the run printed no {name}")
+
+
+def trim(runs, dithers, name="trim"):
+    """Offset code, then the weights, in test mode on the transistors.
+
+    The first conversion is a normal one at 0 V, so that the first test-mode
+    conversion enters from the state a conversion at 0 V leaves.
+    """
+    offset_settings = [None, Setting(), Setting(dither=4)]
+    records, text = runs.run(f"{name}_offset", offset_settings, [0.0] * 3,
+                             probes=TOP_P_PROBE)
+    before = mean_residue(records, NOMINAL_WEIGHTS)
+    offset = offset_code(records, NOMINAL_WEIGHTS, OFFSET_MID)
+    top_p_min = probe(text, "top_p_min_mv")
+
+    sequence = [Setting(), Setting(dither=4)] + weight_sequence(dithers=dithers)
+    records, _ = runs.run(f"{name}_weights", sequence, [0.0] * len(sequence),
+                          trim=(NOMINAL_WEIGHTS, offset))
+    residual = mean_residue(records[:2], NOMINAL_WEIGHTS)
+    table = extract_weights(records[2:], NOMINAL_WEIGHTS)
+    return table, offset, before, residual, top_p_min
+
+
+# minimum of top_p over the first test-mode conversion, which follows one at 0 V
+TOP_P_PROBE = """meas tran entry when v(sample_n)=0.9 rise=2
+meas tran leave when v(sample_n)=0.9 rise=3
+meas tran top_p_min min v(xcore.top_p) from=entry to=leave
+let top_p_min_mv = 1000 * top_p_min
+print top_p_min_mv"""
+
+
+def write_table(folder, table, offset):
+    lines = [f"W{bit} {table[bit - 1]}" for bit in range(1, 6)] + [f"offset {offset}"]
+    (folder / "weight_table.txt").write_text("\n".join(lines) + "\n")
+
+
+def weights_bench():
+    runs = Runs()
+    table, offset, before, residual, top_p_min = trim(runs, dithers())
+    write_table(runs.folder, table, offset)
+    errors = weight_errors([weight / EIGHTHS for weight in table], runs.array())
+    for bit, error in enumerate(errors, 1):
+        figure(f"w{bit}_error_lsb", error)
+        figure(f"w{bit}_units", table[bit - 1] / EIGHTHS)
+    figure("offset_code", offset)
+    figure("top_p_min_mv", top_p_min)
+    figure("error_lsb", max(abs(error) for error in errors))
+
+
+def dc_bench():
+    runs = Runs()
+    table, offset, before, residual, _ = trim(runs, dithers())
+    write_table(runs.folder, table, offset)
+    levels = [DC_LEVELS[0]] + list(DC_LEVELS)
+    records, _ = runs.run("dc", [None] * len(levels), levels, trim=(table, offset))
+    codes = [record.code for record in records[1:]]
+    for level, code in zip(DC_LEVELS, codes):
+        print(f"code at {level:.3f} V: {code}")
+    volts = list(DC_LEVELS)
+    figure("endpoint_error_lsb", endpoint_error(codes, volts))
+    figure("gain_error_pct", gain_error_pct(codes, volts, runs.vref))
+    figure("top_code", full_scale_code(codes, volts, runs.vref))
+    figure("offset_lsb", before)
+    figure("residual_offset_lsb", residual)
+
+
+def convert_post():
+    folder = Path(environment("SIGNOFF_DIR"))
+    vref = float(environment("SIGNOFF_VREF"))
+    records = parse_records((folder / "records.txt").read_text(), expected=CONVERT_LEVELS,
+                            test_only=False)
+    levels = read_levels((folder / "inputs.txt").read_text(), CONVERT_LEVELS)
+    codes = [record.code for record in records]
+    for level, code in zip(levels, codes):
+        print(f"code at {level:.4f} V: {code}")
+    figure("error_lsb", untrimmed_error(codes, levels, vref))
+
+
+BENCHES = {"convert": convert_post, "weights": weights_bench, "dc": dc_bench}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m radix_sar.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (BenchError, RecordError, MeasureError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

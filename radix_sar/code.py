@@ -1,0 +1,106 @@
+"""Code arithmetic of the SAR controller, bit-exact with rtl/sar_ctrl.sv.
+
+Weights are held in eighths of a unit. One unit is the step of one MIM unit
+capacitor on a top plate, and the code's LSB.
+"""
+
+from dataclasses import dataclass
+
+STEPS = 10
+DECISIONS = STEPS + 1
+FINE_STEP = 6
+EIGHTHS = 8
+CODE_MAX = 1023
+TEST_CODE_MID = 512
+OFFSET_MID = 32
+
+NOMINAL_UNITS = (280, 150, 80, 43, 23, 12, 7, 4, 2, 1)
+NOMINAL_WEIGHTS = tuple(EIGHTHS * units for units in NOMINAL_UNITS)
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Test-mode inputs of one conversion. bit 0 forces no step."""
+
+    bit: int = 0
+    force: int = 0
+    dither: int = 0
+
+    def __post_init__(self):
+        if not 0 <= self.bit <= STEPS:
+            raise ValueError(f"test bit {self.bit} outside 0..{STEPS}")
+        if self.force not in (0, 1):
+            raise ValueError(f"test force {self.force} is not 0 or 1")
+        if not 0 <= self.dither < EIGHTHS:
+            raise ValueError(f"dither {self.dither} outside 0..7")
+
+
+def check_weights(weights):
+    if len(weights) != STEPS:
+        raise ValueError(f"{len(weights)} weights, expected {STEPS}")
+    for weight in weights:
+        if weight != int(weight) or not 0 <= weight < 4096:
+            raise ValueError(f"weight {weight} is not a 12-bit count of eighths")
+
+
+def check_decisions(decisions):
+    if len(decisions) != DECISIONS:
+        raise ValueError(f"{len(decisions)} decisions, expected {DECISIONS}")
+    for decision in decisions:
+        if decision not in (0, 1):
+            raise ValueError(f"decision {decision!r} is not 0 or 1")
+
+
+def mid_scale(weights):
+    return sum(weights[:4])
+
+
+def accumulate(decisions, weights, test=None):
+    """Running sum of one conversion in eighths, as the controller ends it.
+
+    Normal mode starts from mid-scale. Test mode starts from zero, skips the
+    steps above the tested bit and leaves the forced step out of the sum.
+    """
+    check_decisions(decisions)
+    check_weights(weights)
+    total = 0 if test else mid_scale(weights)
+    for step in range(1, STEPS + 1):
+        counted = test is None or step > test.bit
+        if counted:
+            weight = weights[step - 1]
+            total += weight if decisions[step - 1] else -weight
+
+        # fine sub-DAC moves with step 6 and takes its value out of the sum
+        if step == FINE_STEP:
+            fine = test.dither if test else total % EIGHTHS
+            total -= fine
+
+    if not decisions[STEPS]:
+        total -= EIGHTHS
+    return total
+
+
+def fine_code(decisions, weights, test=None):
+    """Value of the fine sub-DAC (eighths) that the controller sets at step 6."""
+    if test:
+        return test.dither
+    check_decisions(decisions)
+    check_weights(weights)
+    total = mid_scale(weights)
+    for step in range(1, FINE_STEP + 1):
+        weight = weights[step - 1]
+        total += weight if decisions[step - 1] else -weight
+    return total % EIGHTHS
+
+
+def output_code(decisions, weights, test=None):
+    """The 10-bit code: truncated to whole units and clamped."""
+    units = accumulate(decisions, weights, test) // EIGHTHS
+    if test:
+        units += TEST_CODE_MID
+    return min(max(units, 0), CODE_MAX)
+
+
+def residue(decisions, weights, test=None):
+    """Test-mode residue in units, the middle of the final decision interval."""
+    return accumulate(decisions, weights, test) / EIGHTHS + 0.5

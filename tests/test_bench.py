@@ -1,0 +1,34 @@
+import pytest
+
+from radix_sar.bench import TRIM_DITHERS, DITHER_VARIABLE, BenchError, dithers, probe
+
+
+def test_dithers_default_and_set(monkeypatch):
+    monkeypatch.delenv(DITHER_VARIABLE, raising=False)
+    assert dithers() == TRIM_DITHERS
+    monkeypatch.setenv(DITHER_VARIABLE, "0 4")
+    assert dithers() == (0, 4)
+    monkeypatch.setenv(DITHER_VARIABLE, "6 0")
+    assert dithers() == (6, 0)
+
+
+@pytest.mark.parametrize("text", ["", "0 8", "-1", "0,4", "four"])
+def test_dithers_garbled(monkeypatch, text):
+    monkeypatch.setenv(DITHER_VARIABLE, text)
+    with pytest.raises(BenchError):
+        dithers()
+
+
+def test_probe_reads_the_named_value():
+    text = "top_p_min = -1.2e-02\ntop_p_min_mv = -12.5\nother = 3\n"
+    assert probe(text, "top_p_min_mv") == pytest.approx(-12.5)
+    assert probe(text, "top_p_min") == pytest.approx(-0.012)
+
+
+def test_probe_missing_or_garbled():
+    with pytest.raises(BenchError):
+        probe("other = 3\n", "top_p_min_mv")
+    with pytest.raises(BenchError):
+        probe("top_p_min_mv = failed\n", "top_p_min_mv")
+    with pytest.raises(BenchError):
+        probe("top_p_min_mv =\n", "top_p_min_mv")

@@ -1,0 +1,157 @@
+import pytest
+
+from radix_sar.measure import (MeasureError, array_groups, capacitance_weights, endpoint_error,
+                               full_scale_code, gain_error_pct, read_levels,
+                               untrimmed_error, weight_errors)
+
+VREF = 1.2
+LSB = VREF / 1024
+
+
+def test_levels_read_with_comments():
+    assert read_levels("# volts\n0.05\n0.3  # second\n", 2) == [0.05, 0.3]
+
+
+@pytest.mark.parametrize("text", ["0.05\n", "0.05\n0.3\n0.6\n", "0.05\n0,3\n", "0.05\nnan?\n", ""])
+def test_levels_missing_or_garbled(text):
+    with pytest.raises(MeasureError):
+        read_levels(text, 2)
+
+
+def test_untrimmed_error_known_answer():
+    volts = [100 * LSB, 512 * LSB, 900 * LSB]
+    assert untrimmed_error([103, 500, 900], volts, VREF) == pytest.approx(12)
+    # half the reference would double every ideal code
+    assert untrimmed_error([103, 500, 900], volts, VREF / 2) == pytest.approx(900)
+
+
+def test_untrimmed_error_either_order():
+    volts = [100 * LSB, 900 * LSB]
+    assert untrimmed_error([97, 905], volts, VREF) == pytest.approx(5)
+    assert untrimmed_error([905, 97], volts[::-1], VREF) == pytest.approx(5)
+    assert untrimmed_error([105, 897], volts, VREF) == pytest.approx(5)
+
+
+def test_untrimmed_error_needs_a_code_an_input():
+    with pytest.raises(MeasureError):
+        untrimmed_error([1, 2], [0.1], VREF)
+    with pytest.raises(MeasureError):
+        untrimmed_error([], [], VREF)
+
+
+def test_endpoint_error_known_answer():
+    volts = [0.0, 0.3, 0.6, 0.9, 1.2]
+    assert endpoint_error([0, 255, 510, 765, 1020], volts) == pytest.approx(0)
+    assert endpoint_error([0, 255, 513, 765, 1020], volts) == pytest.approx(3)
+    assert endpoint_error([0, 255, 508, 765, 1020], volts) == pytest.approx(2)
+
+
+def test_endpoint_error_worst_in_either_place():
+    volts = [0.0, 0.3, 0.6, 0.9, 1.2]
+    assert endpoint_error([0, 259, 510, 764, 1020], volts) == pytest.approx(4)
+    assert endpoint_error([0, 254, 510, 769, 1020], volts) == pytest.approx(4)
+
+
+def test_endpoint_error_rejects_bad_inputs():
+    with pytest.raises(MeasureError):
+        endpoint_error([0, 1020], [0.0, 1.2])
+    with pytest.raises(MeasureError):
+        endpoint_error([0, 510, 1020], [1.2, 0.6, 0.0])
+    with pytest.raises(MeasureError):
+        endpoint_error([0, 510], [0.0, 0.6, 1.2])
+
+
+def test_gain_error_sign_and_size():
+    volts = [0.0, 0.6, 1.2]
+    assert gain_error_pct([0, 512, 1024], volts, VREF) == pytest.approx(0)
+    assert gain_error_pct([0, 507, 1014], volts, VREF) == pytest.approx(-0.9765625)
+    assert gain_error_pct([10, 522, 1044], volts, VREF) == pytest.approx(0.9765625)
+    with pytest.raises(MeasureError):
+        gain_error_pct([5, 5], [0.6, 0.6], VREF)
+
+
+def test_weight_errors_known_answer():
+    drawn = [280.0, 150.0, 80.0, 43.0, 23.0, 12.0, 7.0, 4.0, 2.0, 1.0]
+    assert weight_errors(drawn, drawn) == pytest.approx([0, 0, 0, 0])
+
+    # two weights read wrong by opposite amounts keep the sum, so each error stands alone
+    table = list(drawn)
+    table[0] += 1.5
+    table[3] -= 1.5
+    assert weight_errors(table, drawn) == pytest.approx([1.5, 0, 0, -1.5])
+    swapped = list(drawn)
+    swapped[0] -= 1.5
+    swapped[3] += 1.5
+    assert weight_errors(swapped, drawn) == pytest.approx([-1.5, 0, 0, 1.5])
+
+
+def test_weight_errors_normalise_to_the_sum():
+    drawn = [280.0, 150.0, 80.0, 43.0, 23.0, 12.0, 7.0, 4.0, 2.0, 1.0]
+    # a table read 2 % large everywhere is a gain, not a weight error
+    assert weight_errors([1.02 * weight for weight in drawn], drawn) == pytest.approx([0, 0, 0, 0])
+    assert weight_errors(drawn, [2 * weight for weight in drawn]) == pytest.approx([0, 0, 0, 0])
+
+
+def test_weight_errors_need_ten_weights():
+    with pytest.raises(MeasureError):
+        weight_errors([280.0] * 9, [280.0] * 10)
+
+
+def array_netlist():
+    import importlib.util
+    from pathlib import Path
+
+    script = Path(__file__).resolve().parents[1] / "scripts" / "gen_cdac.py"
+    spec = importlib.util.spec_from_file_location("gen_cdac", script)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator.cdac_p() + generator.cdac_n()
+
+
+def test_array_weights_known_answer():
+    weights = capacitance_weights(array_groups(array_netlist()))
+    # the p side holds 957 units under its top plate, the n side 958
+    assert weights[0] == pytest.approx((280 / 957 + 280 / 958) / 2)
+    assert weights[1] == pytest.approx(150 / 957)
+    assert weights[2] == pytest.approx((80 / 957 + 80 / 958) / 2)
+    assert weights[9] == pytest.approx(1 / 957)
+
+
+def test_array_weights_see_a_short_group():
+    netlist = array_netlist()
+    lines = netlist.splitlines()
+    # three units of dp1 dropped, so only the down half of step 1 shrinks
+    dropped = [line for line in lines if line.startswith("xcdp1_")][:3]
+    shorter = "\n".join(line for line in lines if line not in dropped)
+    nominal = capacitance_weights(array_groups(netlist))
+    short = capacitance_weights(array_groups(shorter))
+    assert short[0] == pytest.approx((277 / 954 + 280 / 958) / 2)
+    assert short[0] < nominal[0]
+    assert short[1] > nominal[1]
+
+
+def test_array_weights_missing_parts():
+    netlist = array_netlist()
+    with pytest.raises(MeasureError):
+        array_groups(netlist.split(".subckt cdac_n")[0])
+    without_up4 = "\n".join(line for line in netlist.splitlines() if not line.startswith("xcup4_"))
+    with pytest.raises(MeasureError):
+        capacitance_weights(array_groups(without_up4))
+    with pytest.raises(MeasureError):
+        array_groups("* nothing here\n")
+
+
+def test_full_scale_code_in_either_order():
+    volts = [0.0, 0.6, 1.2]
+    assert full_scale_code([2, 509, 1019], volts, VREF) == 1019
+    assert full_scale_code([1019, 509, 2], volts[::-1], VREF) == 1019
+    assert full_scale_code([2, 509, 1019], volts, VREF / 2) == 509
+
+
+def test_full_scale_code_needs_the_input():
+    with pytest.raises(MeasureError):
+        full_scale_code([2, 509], [0.0, 0.6], VREF)
+    with pytest.raises(MeasureError):
+        full_scale_code([2, 509, 1019], [0.0, 1.2], VREF)
+    with pytest.raises(MeasureError):
+        full_scale_code([], [], VREF)

@@ -1,0 +1,243 @@
+# Design notes
+
+Failures met while the converter was built, each with its cause and the fix
+that stands in the design.
+
+## Controller and co-simulation
+
+**Co-simulation hung at start.** The first wrapper passed the controller's
+outputs to ngspice as one vector of 56 bits, and the ivlng bridge hung before
+the first time step. The bridge handles ports of up to 32 bits. The wrapper
+now splits the outputs into two vectors of 30 and 26 bits, in port order.
+
+**Trim and test files were not read.** A plusarg written as `+trim=FILE` in
+`sim_args` was taken by ngspice as a parameter assignment. The wrapper reads
+`+trim:FILE`, `+tests:FILE` and `+records:FILE` instead. ngspice also lowers
+the case of every `sim_args` string, so the data files that the benches write
+have lower-case names.
+
+**A controller error was lost in the simulator's output.** A `$fatal` message
+from vvp landed on the line of ngspice's progress output, where the bench
+scripts did not find it. The wrapper starts every such message on a line of
+its own.
+
+**Flip-flops with a set state.** The Dp groups rest at vref, so a register
+that holds them directly resets to one. The controller holds them inverted
+(`dp_grounded`), so every flip-flop resets to zero and the kit's reset
+flip-flop serves throughout.
+
+## Sampling switch
+
+**Dead band at the slow corner.** A transmission gate of standard-Vt devices
+did not conduct near 0.85 V at ss, 1.62 V and -40 C, where the two thresholds
+with body effect add up to about 2 V. Both devices are LVT.
+
+**Leakage of the LVT NMOS at ff and 125 C.** At 0.15 um the off device leaked
+about 3 nA/um and moved a held plate by several LSB in 700 ns. Its length is
+0.25 um. Droop of a plate held by one switch is now 0.0009, 0.0009 and
+0.173 LSB (tt, ss_cold, ff_hot; sample_switch bench, schematic).
+
+**The P plate droops more than one switch.** The P plate carries the input
+switch and the test switch to gnd_sense, and held high it drooped 0.315 LSB
+at ff_hot against the plan's 0.25 LSB. An LVT NMOS alone as the test switch
+still gave 0.307 LSB: the leak is the test switch's subthreshold current
+toward gnd_sense, not the PMOS junction. The test switch only ever passes
+gnd_sense, near 0 V, so it is now a standard-Vt NMOS alone (its own block,
+test_switch).
+
+**Test switch against the offset trim.** A standard-Vt NMOS of w 2 um,
+l 0.5 um dipped top_p to -0.63 V at the entry to test mode (weights bench,
+tt), and one of w 8 um held it at -0.33 V but left its own pedestal on the
+P plate: the test-mode residue at 0 V read 7 units below the one with a
+transmission gate, the trim took those 7 units into the offset code, and the
+trimmed converter read 11 codes at 0 V at ff_hot (dc bench, schematic). The
+offset that the trim measures must be the one that normal mode sees, so the
+test switch has the same width and length as the input switch's NMOS
+(w 4 um, l 0.25 um, standard-Vt): its residue is within 1 unit of the
+transmission gate's at ff_hot (trim_offset run of the dc bench), the P plate
+droops 0.178 LSB at ff_hot and top_p dips to -0.43 V for about 3 ns there
+while the switch is closed.
+
+**Pedestal bow.** The PMOS channel charge reaches the plate at turn-off only
+while the input is above its threshold, so the sampled pedestal bends with
+the input. The PMOS is 12 um wide, which keeps the bow at 1.55, 1.01 and
+1.69 LSB (tt, ss_cold, ff_hot). The bow is a smooth gain and offset term
+that the trim and the gain report absorb.
+
+**Dummy against the bend.** A half-width PMOS dummy on the plate side,
+with source and drain on the plate and its gate on the switch's enable, turns
+on as the switch opens and takes back the half of the PMOS channel charge
+that landed on the plate, above the same threshold. The bend of the pedestal
+fell to 0.18, 0.38 and 0.95 LSB (tt, ss_cold, ff_hot; sample_switch bench,
+schematic). A single-finger dummy gave 0.22, 0.03 and 1.29 LSB; the
+two-finger one is kept for the lower worst case. A narrower main PMOS was tried first: at 4 um the bend fell to
+0.43 LSB at tt, but the on-resistance at 1.2 V and ss_cold rose to 5.3 kohm,
+over the 2.5 kohm budget. At ff_hot the bend that remains rises between
+0.4 V and 1 V and is not from the PMOS; it is open.
+
+**On-resistance at the slow corner.** Three sizes were tried against the
+plan's 1.5 kohm at ss_cold mid-rail, and the widest that kept the bow and the
+plate junction small gave 2.36 kohm (708 ohm at tt, 500 ohm at ff_hot). The
+budget is 2.5 kohm. With 1 kohm of source the track time constant is then
+9.5 ns, and the 219 ns of tracking still give 23 time constants, far more
+than the 8 that 11 bits need.
+
+## DAC arrays, drivers and reference
+
+**1.2 V clamped at code 1023 again.** With the larger comparator pair, the
+switch's dummy and the test switch, the fixed load on each top plate grew,
+and the trimmed converter read 1.2 V as the clamped code 1023 at tt and
+ff_hot (dc bench, schematic: 877 and 888 at 1.03 V, so about 1021 and 1034
+unclamped); ss_cold read 1008. Both fixed groups were first made 20 units
+smaller. The trimmed codes at 1.2 V fell to 990, 1010 and 982 (tt, ff_hot,
+ss_cold), but the untrimmed converter then read 32.4, 31.1 and 38.4 LSB low at
+1.15 V (convert bench), over the main rows' 32 LSB: the gain that keeps
+1.2 V below 1023 at the low-capacitance corner is too low for the untrimmed
+rows at the high-capacitance one. The untrimmed code's error is now centred:
+the shift group is 8 units smaller (513), so the untrimmed converter reads
+8 codes high, and the offset trim takes those 8 codes back (its balanced
+code is 40, leaving 23 codes, 27 mV, for comparator offset on one side and
+40 on the other). The fixed groups are 16 units smaller than before (Fp 113,
+Fn 22, the N side keeping the 8 units that left the shift).
+
+**Drivers on the reference.** The pull-ups that connect a group to vref are
+LVT PMOS with their n-well on vref, so a group at vref has no forward-biased
+junction when vdd and vref settle at different times.
+
+**Fine node.** The fine sub-DAC sits behind a one-unit bridge, and its node
+floats in a bench that leaves the bridge unconnected. Benches hold it through
+the driver, as in the analog top.
+
+**Leakage in the settle bench.** At ff_hot a held plate leaks during the
+145 ns that a step is followed, so the settled value is extrapolated back from
+two late points instead of being read at the end. Settling is within 17.3 ns
+at every corner, the fine half step measures 0.4915, 0.4928 and 0.4842 units,
+and the reference droops 2.7, 2.2 and 3.0 mV (dac_settle bench, schematic,
+tt, ss_cold, ff_hot).
+
+## Comparator
+
+**Kickback of the tail.** The first tail (w 4 um, l 0.15 um) switched on in
+about 0.1 ns and kicked both floating top plates through the input pair's
+gates, by about 21 mV on the P plate and 27 mV on the N plate, since the
+plates' high-frequency loads differ (the shift and trim groups sit behind
+slow LVT pull-ups). The differential kick of about 10 mV reversed decisions
+with 6.6 mV of input, and the untrimmed converter read 10 LSB low at every
+input (convert bench at tt, error 27.5 LSB). The tail was then made a weak long
+device (w 1 um, l 1 um). The kick is near 1 mV differential, decisions are
+correct at 0.58 mV, and the resolve time at ss, 1.62 V, -40 C is 5.3 ns at
+0.15 V of common mode and 3.7 ns at 0.7 V.
+
+**Time step in the resolve bench.** With a 20 ps maximum step, ngspice stopped
+with "timestep too small" at the clock breakpoint of 93.75 ns. The bench uses
+50 ps, which still resolves the 1 ns clock edges.
+
+**Offset of the LVT pair.** With a pair of w 8 um, l 0.35 um the offset
+sigma was 11.4 mV at 0.4 V of common mode against the 6 mV row
+(comparator_offset bench, tt, 30 samples, schematic). The kit's LVT PMOS has
+a threshold mismatch of 13.9 mV um, against 5.9 mV um for the standard PMOS,
+so the pair alone gave 11.7 mV. A standard-Vt pair cannot be used: it needs
+1.14 V of source-gate at ss, 1.62 V and -40 C, which leaves no room for the
+tail at 0.7 V of common mode (device probe, diode-connected at 5 uA). The
+pair is now w 16 um, l 1 um (16 um2 a device). Offset sigma is 4.18, 4.06 and
+4.81 mV at tt, ss_cold and ff_hot (30 samples each, schematic). The gates now
+load each top plate by 21 fF in reset, against 4 fF before.
+
+**Noise after the larger pair.** The larger pair alone gave 331 uV rms at
+ff_hot in the .noise estimate, against the 250 uV budget, because its
+integration was short. 32 fF MIM caps on the pair's drains lengthen the
+integration. With the weak tail of w 1 um this slowed the resolve time at ss,
+1.62 V, -40 C and 0.7 V of common mode to 19.8 ns; larger cross-coupled
+devices made the 0.15 V case slower still. The tail is now w 4 um, l 1 um,
+still seven times weaker than the tail that kicked the plates. The estimate is
+168, 119 and 228 uV rms (tt, ss_cold, ff_hot), the resolve time 5.5, 4.8 and
+8.0 ns at 0.15, 0.4 and 0.7 V (ss_cold), with q and q_b correct for both
+signs, and the untrimmed converter reads 14.5 LSB worst (convert bench, tt,
+schematic; 19.5 LSB before). The comparator takes 790 fJ a decision at tt.
+
+## Weight extraction
+
+**Errors that climb the weights.** The extraction measures W5 first and each
+higher weight with the lower ones already extracted. A forced-high and a
+forced-low residue take opposite paths through the lower bits, so each lower
+weight's error comes back into the weight above it. In the noise-free model,
+swept over nominal Ct from 960 to 1040 units, the worst weight came back
+1.10 unit off with the dither codes 0, 2, 4 and 6, and 0.53 unit with all
+eight. With nominal Ct at 989 units the unequal-weights test missed its
+bounds at one of its two cases (W1 1.1 unit off against 0.6, W3 0.26 against
+0.25); at the 992 units that the design now has, both cases pass, by the
+luck of where the residues fall. This is open: the model's dnl row, once built,
+will show what it costs, and the extraction has to average the lower
+weights' errors out, not pass them up.
+
+## Linearity after trim
+
+The dc_linearity row (trimmed codes at eight inputs within 2 LSB of the line
+through the end codes) is not met. The codes sit low in the middle of the
+range at every corner, a bow of about 2.5 LSB. Three attempts are recorded.
+
+1. **Input switch sized against its bend.** The first switch (12 um PMOS)
+   gave 2.7 LSB at tt (dc bench, schematic, first comparator). The same run
+   with an ideal input switch in a scratch copy gave about 1.7 LSB, so the
+   switch's pedestal was a part of the bow. A narrower PMOS breaks the
+   2.5 kohm on-resistance budget (see Sampling switch).
+2. **Half-width dummy on the input switch.** It cut the switch's own bend to
+   0.18 LSB at tt, but the dc bench gave 2.675, 3.55 and 2.65 LSB (tt, ff_hot,
+   ss_cold, with the fixed groups then 20 units smaller). A scratch copy with
+   ideal buffers in front of the comparator and linear 23 fF loads in place of
+   its gates gave 2.975 LSB at tt, so the comparator's gates and kickback are
+   not the cause either.
+3. **Four dither codes in every trim.** With the dither codes 0 and 4 the
+   trimmed weights came out scaled up from W5 to W1 (W1 5 units high at
+   ff_hot), the error that climbs the weights (see Weight extraction), and
+   the dc bench gave 2.975, 3.075 and 1.75 LSB (tt, ff_hot, ss_cold), with
+   1.2 V clamped at code 1023 at ff_hot. With 0, 2, 4 and 6 it gives 2.55,
+   2.725 and 1.475 LSB, and 995, 1007 and 987 at 1.2 V. The benches now trim
+   with four codes.
+
+The row stays in signoff/pending with its best figure, 2.725 LSB.
+
+**Where the bow comes from.** The dc bench's nine conversions at tt were run
+again from its own trim on changed copies of the netlist (scratch runs, not
+the design), and the codes were summed with the same trimmed table, which
+takes the trim's own error out of the comparison. Worst distance from the
+end-point line:
+
+| copy | LSB |
+|---|---|
+| the design | 2.55 |
+| no junctions on the input switch's plate side | 2.55 |
+| input switch without its dummy | 3.12 |
+| ideal input switch (charge-free, 700 ohm, 15 fF) | 1.82 |
+| ideal buffers before the comparator, its gates replaced by linear 23 fF | 2.27 |
+| half-area comparator pair | 2.18 |
+| both ideal | 0.53 |
+| an NMOS half-width dummy added to the input switch | 2.70 |
+| the NMOS dummy with ideal buffers before the comparator | 1.24 |
+
+Both the input switch's charge and the comparator's gates, whose charge
+at the sampled voltage stays on the P plate, bend the codes; with both made
+ideal the rest of the converter is within 0.53 LSB. Either alone leaves
+about 2 LSB, and differences under about 0.5 LSB are within the spread of
+eight rounded codes. The next attempt has to take the comparator's gate
+charge out of the sampled charge (for example by holding the gates apart from
+the plate while it samples) and cancel the NMOS channel charge as well as the
+PMOS's.
+
+## Simulation time
+
+Five conversions of the whole converter took 159 s of transient analysis at
+tt (convert bench, ngspice's rusage, schematic), about 32 s a conversion,
+with seven other simulations sharing the machine's eight cores; ss_cold and
+ff_hot took 200 and 216 s in the same batch. The same bench took 100 s with
+the comparator before its pair and caps were enlarged, run beside it
+(109 s with them), and an earlier machine took 48 s. A dc bench at one
+corner (three trim runs, 21 test-mode conversions, then nine conversions)
+takes about 18 minutes when eight simulations share the cores.
+
+## Benches and scripts
+
+**Normal-mode records.** The record parser took every conversion for a
+test-mode one and failed on the convert bench's records. It now accepts
+normal-mode records when the caller asks for them and still refuses them in
+the trim.
