@@ -154,7 +154,7 @@ Second review
      - ``tests/test_code.py`` (the case itself: every code 1 unit wide);
        dac_settle bench measures the fine steps, and the project's row
        fine_half_step holds the half-unit step to 0.45 to 0.55 unit (0.4915,
-       0.4929 and 0.4869 at tt, ss_cold and ff_hot, schematic).
+       0.4931 and 0.4885 at tt, ss_cold and ff_hot, schematic).
    * - S2
      - Each test-mode residue is quantised to one unit, so averaging over
        noise alone cannot resolve a weight to 1/8 unit.
