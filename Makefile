@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build convert trim test check signoff pending clean
+.PHONY: all setup build convert trim test check signoff pending crossings clean
 
 .DEFAULT_GOAL := all
 include mk/ctrl.mk
@@ -29,6 +29,25 @@ trim: build
 	@mkdir -p build/trim
 	cp build/signoff/adc.sim.weights/spec/weights/$(CORNER)/weight_table.txt build/trim/weight_table_$(CORNER).txt
 	@cat build/trim/weight_table_$(CORNER).txt
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_typ_rc ff_hot_1v62 ss_rc_low ff_rc_high
+CROSSING_BENCHES := comparator comparator_noise sample_switch dac_settle
+CROSSING_CONVERT := ff_hot_1v62
+
+crossings: build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim crossings/adc.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || true; \
+	  done; \
+	done; \
+	for corner in $(CROSSING_CONVERT); do \
+	  echo "== convert at $$corner"; \
+	  signoff sim crossings/adc.toml convert --corner $$corner > build/crossings/convert.$$corner.log 2>&1 || true; \
+	done; \
+	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.md
 
 test:
 	$(PYTHON) -m pytest -q tests

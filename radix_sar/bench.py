@@ -16,8 +16,9 @@ from pathlib import Path
 from .code import NOMINAL_WEIGHTS, OFFSET_MID, Setting, EIGHTHS
 from .extract import (RecordError, extract_weights, mean_residue, offset_code, parse_records,
                       weight_sequence)
-from .measure import (MeasureError, array_groups, capacitance_weights, endpoint_error,
-                      full_scale_code, gain_error_pct, read_levels, untrimmed_error, weight_errors)
+from .measure import (MeasureError, array_groups, capacitance_weights, code_at, endpoint_error,
+                      endpoint_offset, gain_error_pct, read_levels, untrimmed_error,
+                      weight_errors)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONVERTER = ROOT / "benches" / "include" / "converter.spi"
@@ -31,6 +32,11 @@ TAIL_NS = 150.0
 # ones above it, and W1 came back 5 units high at ff_hot
 TRIM_DITHERS = (0, 2, 4, 6)
 DITHER_VARIABLE = "RADIX_SAR_DITHERS"
+# the trim leaves the offset this many units high, so 0 V reads above code 0
+# at every corner and the bottom end of the line is never clamped
+ZERO_LIFT_UNITS = 4
+STEP_VARIABLE = "RADIX_SAR_STEP_NS"
+STEP_NS = 1.0
 
 
 class BenchError(RuntimeError):
@@ -97,7 +103,7 @@ vinput vin_src 0 pwl({' '.join(points)})
 .control
 set num_threads=1
 save v(sample_n) v(xcore.top_p) v(xcore.top_n)
-tran 1n {stop:.1f}n
+tran {step_ns()}n {stop:.1f}n
 rusage trantime
 {probes}
 .endc
@@ -132,6 +138,20 @@ def dithers():
     return codes
 
 
+def step_ns():
+    """Largest time step of the converter runs, 1 ns unless RADIX_SAR_STEP_NS says otherwise."""
+    text = os.environ.get(STEP_VARIABLE)
+    if text is None:
+        return STEP_NS
+    try:
+        step = float(text)
+    except ValueError:
+        raise BenchError(f"{STEP_VARIABLE}={text!r} is not a time step in ns") from None
+    if not 0.01 <= step <= STEP_NS:
+        raise BenchError(f"{STEP_VARIABLE}={text!r}: the step must lie in 0.01..{STEP_NS} ns")
+    return step
+
+
 def probe(text, name):
     """A value that a deck printed as 'name = value'."""
     for line in text.splitlines():
@@ -154,7 +174,7 @@ def trim(runs, dithers, name="trim"):
     records, text = runs.run(f"{name}_offset", offset_settings, [0.0] * 3,
                              probes=TOP_P_PROBE)
     before = mean_residue(records, NOMINAL_WEIGHTS)
-    offset = offset_code(records, NOMINAL_WEIGHTS, OFFSET_MID)
+    offset = offset_code(records, NOMINAL_WEIGHTS, OFFSET_MID, lift=ZERO_LIFT_UNITS)
     top_p_min = probe(text, "top_p_min_mv")
 
     sequence = [Setting(), Setting(dither=4)] + weight_sequence(dithers=dithers)
@@ -203,9 +223,11 @@ def dc_bench():
     volts = list(DC_LEVELS)
     figure("endpoint_error_lsb", endpoint_error(codes, volts))
     figure("gain_error_pct", gain_error_pct(codes, volts, runs.vref))
-    figure("top_code", full_scale_code(codes, volts, runs.vref))
+    figure("top_code", code_at(codes, volts, runs.vref))
+    figure("bottom_code", code_at(codes, volts, 0.0))
     figure("offset_lsb", before)
-    figure("residual_offset_lsb", residual)
+    figure("residual_offset_lsb", endpoint_offset(codes, volts))
+    figure("test_residue_lsb", residual)
 
 
 def convert_post():

@@ -75,9 +75,13 @@ def mean_residue(records, table):
     return fmean(residues)
 
 
-def offset_code(records, table, present=OFFSET_MID):
-    """New offset code from conversions with no forced bit."""
-    code = present + round(mean_residue(records, table))
+def offset_code(records, table, present=OFFSET_MID, lift=0):
+    """New offset code from conversions with no forced bit.
+
+    lift units less shift raise every normal-mode code by lift, so that a
+    converter trimmed to zero residue does not read 0 V on the clamp.
+    """
+    code = present + round(mean_residue(records, table)) - lift
     if not 0 <= code <= OFFSET_CODE_MAX:
         raise RecordError(f"offset code {code} outside 0..{OFFSET_CODE_MAX}")
     return code

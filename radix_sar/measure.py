@@ -59,14 +59,22 @@ def gain_error_pct(codes, volts, vref):
     return 100.0 * (slope * vref / FULL_SCALE_CODES - 1.0)
 
 
-def full_scale_code(codes, volts, full_scale):
-    """Code at the full-scale input, which must be one of the inputs."""
+def endpoint_offset(codes, volts):
+    """Code of the line through the end codes at 0 V, in LSB from the ideal code 0."""
+    if len(codes) < 2 or len(codes) != len(volts) or volts[-1] == volts[0]:
+        raise MeasureError("the offset needs two distinct end inputs, a code each")
+    slope = (codes[-1] - codes[0]) / (volts[-1] - volts[0])
+    return codes[0] - slope * volts[0]
+
+
+def code_at(codes, volts, level):
+    """Code at one input level, which must be one of the inputs."""
     if not codes or len(codes) != len(volts):
         raise MeasureError(f"{len(codes)} codes for {len(volts)} inputs")
-    for code, level in zip(codes, volts):
-        if abs(level - full_scale) < 1e-3:
+    for code, volt in zip(codes, volts):
+        if abs(volt - level) < 1e-3:
             return code
-    raise MeasureError(f"no input at full scale ({full_scale} V)")
+    raise MeasureError(f"no input at {level} V")
 
 
 MIM_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)",

@@ -1,6 +1,7 @@
 import pytest
 
-from radix_sar.bench import TRIM_DITHERS, DITHER_VARIABLE, BenchError, dithers, probe
+from radix_sar.bench import (STEP_NS, STEP_VARIABLE, TRIM_DITHERS, DITHER_VARIABLE, BenchError,
+                              dithers, probe, step_ns)
 
 
 def test_dithers_default_and_set(monkeypatch):
@@ -32,3 +33,17 @@ def test_probe_missing_or_garbled():
         probe("top_p_min_mv = failed\n", "top_p_min_mv")
     with pytest.raises(BenchError):
         probe("top_p_min_mv =\n", "top_p_min_mv")
+
+
+def test_step_default_and_set(monkeypatch):
+    monkeypatch.delenv(STEP_VARIABLE, raising=False)
+    assert step_ns() == STEP_NS
+    monkeypatch.setenv(STEP_VARIABLE, "0.1")
+    assert step_ns() == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("text", ["", "2", "0", "-0.1", "0.1n", "fine"])
+def test_step_garbled_or_coarser(monkeypatch, text):
+    monkeypatch.setenv(STEP_VARIABLE, text)
+    with pytest.raises(BenchError):
+        step_ns()

@@ -86,6 +86,22 @@ def test_offset_sign():
     assert offset_code(records, NOMINAL_WEIGHTS) == BALANCED_TRIM - round(11.7 / core.unit_mv)
 
 
+def test_offset_lift_lowers_the_shift():
+    records = parse_records(run_core(Core(offset_mv=11.7), [Setting()] * 2, 32))
+    plain = offset_code(records, NOMINAL_WEIGHTS)
+    assert offset_code(records, NOMINAL_WEIGHTS, lift=4) == plain - 4
+    assert offset_code(records, NOMINAL_WEIGHTS, lift=-3) == plain + 3
+
+
+def test_offset_lift_raises_the_code_at_zero():
+    core = Core(offset_mv=5.0)
+    records = parse_records(run_core(core, [Setting()] * 2, 32))
+    plain = offset_code(records, NOMINAL_WEIGHTS)
+    lifted = offset_code(records, NOMINAL_WEIGHTS, lift=4)
+    low = core.code(0.0, NOMINAL_WEIGHTS, plain)
+    assert core.code(0.0, NOMINAL_WEIGHTS, lifted) - low == 4
+
+
 def test_truncated_record_fails():
     core = unequal_core(0.004)
     text = run_core(core, weight_sequence(dithers=DITHERS), 32)

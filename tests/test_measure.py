@@ -1,7 +1,7 @@
 import pytest
 
 from radix_sar.measure import (MeasureError, array_groups, capacitance_weights, endpoint_error,
-                               full_scale_code, gain_error_pct, read_levels,
+                               code_at, endpoint_offset, gain_error_pct, read_levels,
                                untrimmed_error, weight_errors)
 
 VREF = 1.2
@@ -68,6 +68,27 @@ def test_gain_error_sign_and_size():
     assert gain_error_pct([10, 522, 1044], volts, VREF) == pytest.approx(0.9765625)
     with pytest.raises(MeasureError):
         gain_error_pct([5, 5], [0.6, 0.6], VREF)
+
+
+def test_endpoint_offset_sign_and_size():
+    volts = [0.0, 0.6, 1.2]
+    assert endpoint_offset([0, 512, 1024], volts) == pytest.approx(0)
+    assert endpoint_offset([4, 500, 1000], volts) == pytest.approx(4)
+    # the line through the end codes, taken back to 0 V from a first input above it
+    assert endpoint_offset([100, 400, 700], [0.1, 0.4, 0.7]) == pytest.approx(0)
+    assert endpoint_offset([90, 390, 690], [0.1, 0.4, 0.7]) == pytest.approx(-10)
+    assert endpoint_offset([110, 410, 710], [0.1, 0.4, 0.7]) == pytest.approx(10)
+    # a steeper line through the same first code meets 0 V lower
+    assert endpoint_offset([100, 430, 760], [0.1, 0.4, 0.7]) == pytest.approx(-10)
+
+
+def test_endpoint_offset_needs_two_inputs():
+    with pytest.raises(MeasureError):
+        endpoint_offset([3], [0.0])
+    with pytest.raises(MeasureError):
+        endpoint_offset([3, 5], [0.6, 0.6])
+    with pytest.raises(MeasureError):
+        endpoint_offset([3, 5, 7], [0.0, 1.2])
 
 
 def test_weight_errors_known_answer():
@@ -141,17 +162,17 @@ def test_array_weights_missing_parts():
         array_groups("* nothing here\n")
 
 
-def test_full_scale_code_in_either_order():
+def test_code_at_in_either_order():
     volts = [0.0, 0.6, 1.2]
-    assert full_scale_code([2, 509, 1019], volts, VREF) == 1019
-    assert full_scale_code([1019, 509, 2], volts[::-1], VREF) == 1019
-    assert full_scale_code([2, 509, 1019], volts, VREF / 2) == 509
+    assert code_at([2, 509, 1019], volts, VREF) == 1019
+    assert code_at([1019, 509, 2], volts[::-1], VREF) == 1019
+    assert code_at([2, 509, 1019], volts, VREF / 2) == 509
 
 
-def test_full_scale_code_needs_the_input():
+def test_code_at_needs_the_input():
     with pytest.raises(MeasureError):
-        full_scale_code([2, 509], [0.0, 0.6], VREF)
+        code_at([2, 509], [0.0, 0.6], VREF)
     with pytest.raises(MeasureError):
-        full_scale_code([2, 509, 1019], [0.0, 1.2], VREF)
+        code_at([2, 509, 1019], [0.0, 1.2], VREF)
     with pytest.raises(MeasureError):
-        full_scale_code([], [], VREF)
+        code_at([], [], VREF)
