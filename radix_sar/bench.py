@@ -16,15 +16,19 @@ from pathlib import Path
 from .code import NOMINAL_WEIGHTS, OFFSET_MID, Setting, EIGHTHS
 from .extract import (RecordError, extract_weights, mean_residue, offset_code, parse_records,
                       weight_sequence)
-from .measure import (MeasureError, array_groups, capacitance_weights, code_at, endpoint_error,
-                      endpoint_offset, gain_error_pct, read_levels, untrimmed_error,
-                      weight_errors)
+from .measure import (FULL_SCALE_CODES, MeasureError, array_groups, capacitance_weights, code_at,
+                      endpoint_error, endpoint_offset, gain_error_pct, mean_codes, read_levels,
+                      untrimmed_error, weight_errors)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONVERTER = ROOT / "benches" / "include" / "converter.spi"
 COSIM = ROOT / "build" / "sar_ctrl_cosim.vvp"
 CONVERT_LEVELS = 5
 DC_LEVELS = (0.0, 0.17, 0.34, 0.51, 0.69, 0.86, 1.03, 1.2)
+# each level is converted at these offsets of the input, in LSB, and its
+# codes averaged: a single code moved by one with a tenfold finer time step,
+# and the end-point figure of single codes by 0.575 LSB at tt
+DC_OFFSETS_LSB = (0.0, 0.25, 0.5, 0.75)
 FIRST_START_NS = 187.5
 CONVERSION_NS = 1000.0
 TAIL_NS = 150.0
@@ -215,18 +219,23 @@ def dc_bench():
     runs = Runs()
     table, offset, before, residual, _ = trim(runs, dithers())
     write_table(runs.folder, table, offset)
-    levels = [DC_LEVELS[0]] + list(DC_LEVELS)
-    records, _ = runs.run("dc", [None] * len(levels), levels, trim=(table, offset))
+    lsb = runs.vref / FULL_SCALE_CODES
+    inputs = [level + shift * lsb for level in DC_LEVELS for shift in DC_OFFSETS_LSB]
+    records, _ = runs.run("dc", [None] * (len(inputs) + 1), [inputs[0]] + inputs,
+                          trim=(table, offset))
     codes = [record.code for record in records[1:]]
-    for level, code in zip(DC_LEVELS, codes):
-        print(f"code at {level:.3f} V: {code}")
+    means = mean_codes(codes, len(DC_OFFSETS_LSB))
+    ends = codes[::len(DC_OFFSETS_LSB)]
+    for index, level in enumerate(DC_LEVELS):
+        group = codes[index * len(DC_OFFSETS_LSB):(index + 1) * len(DC_OFFSETS_LSB)]
+        print(f"codes at {level:.3f} V: {' '.join(map(str, group))}, mean {means[index]:.2f}")
     volts = list(DC_LEVELS)
-    figure("endpoint_error_lsb", endpoint_error(codes, volts))
-    figure("gain_error_pct", gain_error_pct(codes, volts, runs.vref))
-    figure("top_code", code_at(codes, volts, runs.vref))
-    figure("bottom_code", code_at(codes, volts, 0.0))
+    figure("endpoint_error_lsb", endpoint_error(means, volts))
+    figure("gain_error_pct", gain_error_pct(means, volts, runs.vref))
+    figure("top_code", code_at(ends, volts, runs.vref))
+    figure("bottom_code", code_at(ends, volts, 0.0))
     figure("offset_lsb", before)
-    figure("residual_offset_lsb", endpoint_offset(codes, volts))
+    figure("residual_offset_lsb", endpoint_offset(ends, volts))
     figure("test_residue_lsb", residual)
 
 

@@ -59,6 +59,13 @@ def gain_error_pct(codes, volts, vref):
     return 100.0 * (slope * vref / FULL_SCALE_CODES - 1.0)
 
 
+def mean_codes(codes, count):
+    """Mean of each run of count codes, one run a level."""
+    if count < 1 or not codes or len(codes) % count:
+        raise MeasureError(f"{len(codes)} codes do not fall in runs of {count}")
+    return [sum(codes[start:start + count]) / count for start in range(0, len(codes), count)]
+
+
 def endpoint_offset(codes, volts):
     """Code of the line through the end codes at 0 V, in LSB from the ideal code 0."""
     if len(codes) < 2 or len(codes) != len(volts) or volts[-1] == volts[0]:

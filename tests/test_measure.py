@@ -1,7 +1,7 @@
 import pytest
 
 from radix_sar.measure import (MeasureError, array_groups, capacitance_weights, endpoint_error,
-                               code_at, endpoint_offset, gain_error_pct, read_levels,
+                               code_at, endpoint_offset, gain_error_pct, mean_codes, read_levels,
                                untrimmed_error, weight_errors)
 
 VREF = 1.2
@@ -80,6 +80,21 @@ def test_endpoint_offset_sign_and_size():
     assert endpoint_offset([110, 410, 710], [0.1, 0.4, 0.7]) == pytest.approx(10)
     # a steeper line through the same first code meets 0 V lower
     assert endpoint_offset([100, 430, 760], [0.1, 0.4, 0.7]) == pytest.approx(-10)
+
+
+def test_mean_codes_known_answer():
+    assert mean_codes([4, 4, 5, 5, 144, 145, 145, 145], 4) == [4.5, 144.75]
+    assert mean_codes([145, 145, 145, 144, 5, 5, 4, 4], 4) == [144.75, 4.5]
+    assert mean_codes([7, 9], 1) == [7, 9]
+
+
+def test_mean_codes_needs_whole_runs():
+    with pytest.raises(MeasureError):
+        mean_codes([4, 4, 5], 2)
+    with pytest.raises(MeasureError):
+        mean_codes([], 4)
+    with pytest.raises(MeasureError):
+        mean_codes([4, 4], 0)
 
 
 def test_endpoint_offset_needs_two_inputs():
