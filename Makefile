@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build convert trim test check signoff pending clean
+.PHONY: all setup build layout images convert trim test check signoff pending clean
 
 .DEFAULT_GOAL := all
 include mk/ctrl.mk
@@ -14,10 +14,20 @@ all: build convert
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: spice/cdac_p.spice spice/cdac_n.spice ctrl
+build: spice/cdac_p.spice spice/cdac_n.spice layout ctrl
 
 spice/cdac_p.spice spice/cdac_n.spice: scripts/gen_cdac.py radix_sar/arrays.py
 	$(PYTHON) scripts/gen_cdac.py
+
+LAYOUTS := build/layout/cdac_p.gds build/layout/cdac_n.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: scripts/draw_cdac.py radix_sar/arrays.py
+	$(PYTHON) scripts/draw_cdac.py
+
+images: $(LAYOUTS)
+	klayout -zz -r scripts/plot_cdac.py
 
 convert: build
 	signoff sim signoff/adc.toml convert --corner $(CORNER)

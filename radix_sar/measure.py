@@ -1,9 +1,12 @@
 """Figures that the benches print, from codes, inputs and weights."""
 
+import os
 import re
+import sys
 from collections import defaultdict
+from pathlib import Path
 
-from .code import NOMINAL_UNITS, STEPS
+from .code import EIGHTHS, NOMINAL_UNITS, STEPS
 
 FULL_SCALE_CODES = 1024
 UP_N_STEPS = (1, 3)
@@ -69,27 +72,58 @@ def full_scale_code(codes, volts, full_scale):
     raise MeasureError(f"no input at full scale ({full_scale} V)")
 
 
-MIM_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)",
-                      re.IGNORECASE)
+MIM_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b(.*)$", re.IGNORECASE)
+MIM_PARAMETER = re.compile(r"\b([wlm])\s*=\s*(\S+)", re.IGNORECASE)
+CAPACITOR_LINE = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
-MIM_EDGE_UM = 0.15
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+TOP = "top"
+
+# the kit's cap_mim_m3_1 at its nominal corner: area and perimeter terms
+MIM_AREA_F = 2.0e-15
+MIM_PERIMETER_F = 0.19e-15
+
+# the bridge meets the top plate in series with the fine groups, so the node
+# behind it is not one of the side's loads
+FLOATING_NETS = ("fine",)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.lower())
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    scale = 1.0
+    suffix = match.group(2)
+    if suffix.startswith("meg"):
+        scale = 1e6
+    elif suffix:
+        scale = SUFFIXES.get(suffix[0])
+        if scale is None:
+            raise MeasureError(f"unknown scale in {text!r}")
+    return float(match.group(1)) * scale
+
+
+def mim_farads(parameters):
+    values = {key.lower(): spice_number(value) for key, value in MIM_PARAMETER.findall(parameters)}
+    if "w" not in values or "l" not in values:
+        raise MeasureError(f"a MIM unit without w and l: {parameters.strip()[:40]!r}")
+    width, length = values["w"], values["l"]
+    return values.get("m", 1.0) * (MIM_AREA_F * width * length + MIM_PERIMETER_F * 2 * (width + length))
 
 
 def array_groups(netlist_text, cells=("cdac_p", "cdac_n")):
-    """Top-plate capacitance of each group of the arrays, in um^2 of MIM area.
+    """Capacitance in farads between each array's top plate and each other net.
 
-    The area carries the kit's edge growth, so it scales as the capacitance
-    does; groups are keyed (cell, bottom-plate port).
+    MIM units and the wiring capacitors of an extracted netlist count alike;
+    groups are keyed (cell, net).
     """
     groups = defaultdict(float)
     current = None
-    ports = []
     for line in netlist_text.splitlines():
         stripped = line.strip()
         subckt = SUBCKT.match(stripped)
         if subckt:
             current = subckt.group(1).lower() if subckt.group(1).lower() in cells else None
-            ports = subckt.group(2).split()
             continue
         if stripped.lower().startswith(".ends"):
             current = None
@@ -97,12 +131,22 @@ def array_groups(netlist_text, cells=("cdac_p", "cdac_n")):
         if current is None:
             continue
         mim = MIM_LINE.match(stripped)
-        if mim and mim.group(1).lower() == "top":
-            width, length = float(mim.group(3)), float(mim.group(4))
-            groups[(current, mim.group(2).lower())] += (width + MIM_EDGE_UM) * (length + MIM_EDGE_UM)
+        capacitor = CAPACITOR_LINE.match(stripped)
+        if mim:
+            nodes, farads = (mim.group(1), mim.group(2)), mim_farads(mim.group(3))
+        elif capacitor:
+            nodes, farads = (capacitor.group(1), capacitor.group(2)), spice_number(capacitor.group(3))
+        else:
+            continue
+        nodes = [node.lower() for node in nodes]
+        if nodes.count(TOP) != 1:
+            continue
+        other = nodes[1] if nodes[0] == TOP else nodes[0]
+        if other not in FLOATING_NETS:
+            groups[(current, other)] += farads
     for cell in cells:
         if not any(key[0] == cell for key in groups):
-            raise MeasureError(f"no MIM units of {cell} in the netlist")
+            raise MeasureError(f"no capacitance on the top plate of {cell} in the netlist")
     return dict(groups)
 
 
@@ -113,8 +157,8 @@ def capacitance_weights(groups):
     other way; the controller's weight is the mean of the two.
     """
     side = defaultdict(float)
-    for (cell, _), area in groups.items():
-        side[cell] += area
+    for (cell, _), farads in groups.items():
+        side[cell] += farads
     weights = []
     for step in range(1, STEPS + 1):
         down = groups.get(("cdac_p", f"pdp{step}"))
@@ -146,3 +190,42 @@ def weight_errors(table_units, capacitance, steps=4):
 
 def nominal_capacitance():
     return [float(units) for units in NOMINAL_UNITS]
+
+
+def array_weight_errors(groups, steps=4):
+    """Error in percent of each top weight of the drawn array against its unit count.
+
+    Both sides are normalised to their sum over the ten steps, so the loads
+    that every step shares come out as gain and not as a weight error.
+    """
+    capacitance = capacitance_weights(groups)
+    capacitance_sum = sum(capacitance)
+    units_sum = sum(NOMINAL_UNITS)
+    return [100.0 * (capacitance[index] * units_sum / capacitance_sum / NOMINAL_UNITS[index] - 1.0)
+            for index in range(steps)]
+
+
+def array_eighths(groups):
+    """Each step's weight in eighths of a unit, scaled so the ten sum to the nominal table."""
+    capacitance = capacitance_weights(groups)
+    scale = EIGHTHS * sum(NOMINAL_UNITS) / sum(capacitance)
+    return [weight * scale for weight in capacitance]
+
+
+def main(arguments):
+    if arguments != ["arrays"]:
+        raise SystemExit("usage: python3 -m radix_sar.measure arrays")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise MeasureError("SIGNOFF_NETLIST is not set")
+    groups = array_groups(Path(netlist).read_text())
+    errors = array_weight_errors(groups)
+    for step, error in enumerate(errors, 1):
+        print(f"w{step}_error_pct = {error:.4f}")
+    print(f"weight_error_pct = {max(abs(error) for error in errors):.4f}")
+    for step, eighths in enumerate(array_eighths(groups), 1):
+        print(f"w{step}_eighths = {eighths:.2f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

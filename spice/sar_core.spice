@@ -18,10 +18,6 @@ xswin vin top_p sp_on sp_b vdd vss sample_switch
 xswtest gnd_sense top_p st_on vdd vss test_switch
 xswref gnd_sense top_n sn_on sn_b vdd vss sample_switch
 
-* top plate wiring, estimated until the array is drawn
-cwire_p top_p vss 50f
-cwire_n top_n vss 50f
-
 * p array and drivers
 xdp1 dp1 vss vss vdd vdd dp1_b sky130_fd_sc_hd__inv_2
 xdp2 dp2 vss vss vdd vdd dp2_b sky130_fd_sc_hd__inv_2

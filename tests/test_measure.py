@@ -1,8 +1,8 @@
 import pytest
 
-from radix_sar.measure import (MeasureError, array_groups, capacitance_weights, endpoint_error,
-                               full_scale_code, gain_error_pct, read_levels,
-                               untrimmed_error, weight_errors)
+from radix_sar.measure import (MeasureError, array_eighths, array_groups, array_weight_errors,
+                               capacitance_weights, endpoint_error, full_scale_code,
+                               gain_error_pct, read_levels, untrimmed_error, weight_errors)
 
 VREF = 1.2
 LSB = VREF / 1024
@@ -155,3 +155,85 @@ def test_full_scale_code_needs_the_input():
         full_scale_code([2, 509, 1019], [0.0, 1.2], VREF)
     with pytest.raises(MeasureError):
         full_scale_code([], [], VREF)
+
+
+UNIT_F = 2.76e-15
+
+
+def extracted(p_lines, n_lines):
+    """A small netlist in the form that Magic's extraction writes."""
+    return "\n".join(["* cdac_p, extracted by Magic",
+                      ".subckt cdac_p top pdp1 pdp2 fine pq1 vss",
+                      *p_lines,
+                      "X9 fine top sky130_fd_pr__cap_mim_m3_1 l=1 w=1",
+                      "X10 vss vss sky130_fd_pr__cap_mim_m3_1 l=1 w=1",
+                      "Rsubstrate untied_substrate 0 1m",
+                      ".ends cdac_p",
+                      ".subckt cdac_n top ndn1 vss",
+                      *n_lines,
+                      ".ends cdac_n", ""])
+
+
+def test_extracted_groups_known_answer():
+    netlist = extracted(["X0 top pdp1 sky130_fd_pr__cap_mim_m3_1 l=1 w=1",
+                         "X1 top pdp1 sky130_fd_pr__cap_mim_m3_1 l=1 w=1",
+                         "X2 top pdp2 sky130_fd_pr__cap_mim_m3_1 l=2 w=1",
+                         "Cw0 pdp1 top 0.5f",
+                         "Cw1 pdp1 pdp2 3e-14",
+                         "Cw2 top untied_substrate 1.5e-16"],
+                        ["X0 top ndn1 sky130_fd_pr__cap_mim_m3_1 l=1 w=1"])
+    groups = array_groups(netlist)
+    assert groups[("cdac_p", "pdp1")] == pytest.approx(2 * UNIT_F + 0.5e-15)
+    # a 1 x 2 um unit: 4 fF of area and 1.14 fF of edge
+    assert groups[("cdac_p", "pdp2")] == pytest.approx(5.14e-15)
+    assert groups[("cdac_p", "untied_substrate")] == pytest.approx(0.15e-15)
+    assert groups[("cdac_n", "ndn1")] == pytest.approx(UNIT_F)
+    # wiring between two bottom plates, the bridge and the shorted dummy stay out
+    assert ("cdac_p", "fine") not in groups
+    assert ("cdac_p", "vss") not in groups
+    assert len(groups) == 4
+
+
+def test_extracted_wiring_either_terminal_order():
+    units = ["X0 top pdp1 sky130_fd_pr__cap_mim_m3_1 l=1 w=1",
+             "X1 top pdp2 sky130_fd_pr__cap_mim_m3_1 l=1 w=1"]
+    n_side = ["X0 top ndn1 sky130_fd_pr__cap_mim_m3_1 l=1 w=1"]
+    one = array_groups(extracted(units + ["Cw0 top pdp1 0.2f", "Cw1 pdp2 top 0.7f"], n_side))
+    two = array_groups(extracted(units + ["Cw0 pdp1 top 0.7f", "Cw1 top pdp2 0.2f"], n_side))
+    assert one[("cdac_p", "pdp1")] == pytest.approx(UNIT_F + 0.2e-15)
+    assert one[("cdac_p", "pdp2")] == pytest.approx(UNIT_F + 0.7e-15)
+    assert two[("cdac_p", "pdp1")] == pytest.approx(UNIT_F + 0.7e-15)
+    assert two[("cdac_p", "pdp2")] == pytest.approx(UNIT_F + 0.2e-15)
+
+
+@pytest.mark.parametrize("line", ["Cw0 pdp1 top 0.5q",
+                                  "Cw0 pdp1 top fF",
+                                  "Cw0 pdp1 top 1,5e-15",
+                                  "X3 top pdp1 sky130_fd_pr__cap_mim_m3_1 l=1"])
+def test_extracted_garbled_lines_fail(line):
+    netlist = extracted(["X0 top pdp1 sky130_fd_pr__cap_mim_m3_1 l=1 w=1", line],
+                        ["X0 top ndn1 sky130_fd_pr__cap_mim_m3_1 l=1 w=1"])
+    with pytest.raises(MeasureError):
+        array_groups(netlist)
+
+
+def test_extracted_missing_side_fails():
+    netlist = extracted(["X0 top pdp1 sky130_fd_pr__cap_mim_m3_1 l=1 w=1"], [])
+    with pytest.raises(MeasureError):
+        array_groups(netlist)
+
+
+def test_array_weight_errors_known_answer():
+    groups = array_groups(array_netlist())
+    assert array_weight_errors(groups) == pytest.approx([0.0, 0.0, 0.0, 0.0], abs=0.05)
+    assert array_eighths(groups)[5:] == pytest.approx([96, 56, 32, 16, 8], abs=0.1)
+
+    # 15 units more on dp2 grow the down half of step 2 by 10 % and the p side
+    # by 1.6 %; after both sums are taken out step 2 reads 3.26 % high
+    heavier = dict(groups)
+    heavier[("cdac_p", "pdp2")] += 15 * UNIT_F
+    assert array_weight_errors(heavier) == pytest.approx([-0.936, 3.262, -0.936, -1.655], abs=0.01)
+
+    lighter = dict(groups)
+    lighter[("cdac_p", "pdp2")] -= 15 * UNIT_F
+    assert array_weight_errors(lighter) == pytest.approx([0.926, -3.313, 0.926, 1.776], abs=0.01)
