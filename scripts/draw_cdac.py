@@ -78,11 +78,6 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL_TYPE))
 
 
-def offset(rect, dx, dy):
-    x0, y0, x1, y1 = rect
-    return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-
-
 # placement
 
 def smooth_round_robin(weights, slots):
@@ -188,25 +183,18 @@ def unit_cell(library, name, plate_via=None, grounded=False, tie_top=False):
         # clear of the slots around the stubs
         box(cell, MET3, GROUND_PLATE_X, PLATE_BOX[1], PLATE_BOX[0], PLATE_BOX[3])
         box(cell, VIA2, GROUND_VIA_X[0], 0.4, GROUND_VIA_X[1], 0.6)
-    if tie_top and grounded:
+    if tie_top:
         # top plate tied to its own met3, so the device is a shorted dummy
         box(cell, VIA3, PLATE_VIA_X[0], 0.7, PLATE_VIA_X[1], 0.9)
         box(cell, MET4, PAD_BOX[0], 0.61, PLATE_VIA_X[1] + 0.09, 0.99)
-    elif tie_top:
-        # a spare on a spine ties its plate to the top plate on the left, away
-        # from the grounded strip on the right
-        box(cell, MET3, GROUND_PLATE_X, PLATE_BOX[1], PLATE_BOX[0], PLATE_BOX[3])
-        box(cell, VIA3, GROUND_VIA_X[0], 0.7, GROUND_VIA_X[1], 0.9)
-        box(cell, MET4, GROUND_VIA_X[0] - 0.09, 0.61, PAD_BOX[2], 0.99)
     library.add(cell)
     return cell
 
 
 class Array:
-    def __init__(self, name, grid, fine_row=None, shield=True):
+    def __init__(self, name, grid, fine_row=None):
         self.name = name
         self.top = gdstk.Cell(name)
-        self.shield = shield
         # ring of dummies around the inner grid
         cols = len(grid[0]) + 2
         self.rows = [[DUMMY] * cols]
@@ -222,15 +210,14 @@ class Array:
         depth = ROW_BASE + TRACK_START + TRACK_PITCH * (self.most - 1)
         self.pitch_y = max(2.5, math.ceil(depth * 10 + 0.15) / 10)
         self.stubs = []
-        self.fine_cells = set()
 
     @staticmethod
     def row_tracks(line):
         tracks = []
         for net in line:
-            if isinstance(net, str) and net not in (DUMMY, TIED, BRIDGE, "vss") and net not in tracks:
+            if net not in (DUMMY, TIED, BRIDGE, "vss") and net not in tracks:
                 tracks.append(net)
-        return list(dict.fromkeys(tracks))
+        return tracks
 
     def origin(self, row, col):
         return col * PITCH_X, row * self.pitch_y
@@ -238,7 +225,7 @@ class Array:
     def track_y(self, row, track):
         return row * self.pitch_y - TRACK_START - TRACK_PITCH * track
 
-    def draw(self, library, exit_col):
+    def draw(self, library):
         unit = unit_cell(library, f"{self.name}_unit", plate_via=True)
         grounded = unit_cell(library, f"{self.name}_unit_vss", grounded=True)
         dummy = unit_cell(library, f"{self.name}_dummy", grounded=True, tie_top=True)
@@ -251,20 +238,19 @@ class Array:
                 kind = {DUMMY: dummy, TIED: tied, BRIDGE: floating, "vss": grounded}.get(net, unit)
                 self.top.add(gdstk.Reference(kind, (snap(x), snap(y))))
                 if kind is unit:
-                    bottom = net
-                    if bottom not in nets:
-                        nets.append(bottom)
-                    self.stub(row, col, bottom)
+                    if net not in nets:
+                        nets.append(net)
+                    self.stub(row, col, net)
         self.trunks(nets)
         self.shield_plane()
-        self.spines(exit_col)
+        self.top_lines()
         self.outline()
         library.add(self.top)
         return nets
 
     def stub(self, row, col, net):
-        # every stub of a row set runs down to the last track, so that each
-        # unit's stub couples to the top plate's spine alike
+        # every stub runs down to the last track of its rows, so that each
+        # unit's stub couples alike to the top plate's wiring
         x, y = self.origin(row, col)
         track = self.tracks[row].index(net)
         track_y = self.track_y(row, track)
@@ -287,10 +273,7 @@ class Array:
         highest = {}
         for row, tracks in enumerate(self.tracks):
             for track, net in enumerate(tracks):
-                columns = [col for col, cell in enumerate(self.rows[row])
-                           if isinstance(cell, str) and cell == net]
-                if not columns:
-                    continue
+                columns = [col for col, cell in enumerate(self.rows[row]) if cell == net]
                 y = self.track_y(row, track)
                 x0, x1 = self.trunk_x[net]
                 far = self.origin(row, max(columns))[0] + VIA1_X[1] + 0.1
@@ -302,28 +285,25 @@ class Array:
             box(self.top, MET2, x0, bottom, x1, highest[net] + 0.2)
             label(self.top, MET2, net, (x0 + x1) / 2, bottom + 0.2)
 
-    def spines(self, exit_col):
-        # one line along each row over the pads, joined by a riser between two
-        # columns that leaves through the ring at the top. rows run short over
-        # the shield, which keeps the top plate's wiring to ground small
+    def top_lines(self):
+        # one line along each row over the pads, which keeps the top plate's
+        # wiring over the shield short. the lines meet on a riser beside the
+        # left column of dummies, where no slot opens the shield, and leave
+        # through the ring at the top
         first, last = self.main_rows
-        x0, _ = self.origin(0, 1)
         x1, _ = self.origin(0, self.cols - 2)
         for row in range(first, last + 1):
             _, y = self.origin(row, 0)
-            box(self.top, MET4, x0 + PAD_BOX[0], y + LINE_Y[0], x1 + PAD_BOX[2], y + LINE_Y[1])
-        xm, _ = self.origin(0, exit_col)
+            box(self.top, MET4, EXIT_X[0], y + LINE_Y[0], x1 + PAD_BOX[2], y + LINE_Y[1])
         _, y0 = self.origin(first, 0)
-        box(self.top, MET4, xm + EXIT_X[0], y0 + LINE_Y[0], xm + EXIT_X[1], self.top_edge)
-        label(self.top, MET4, "top", xm + sum(EXIT_X) / 2, self.top_edge - 0.2)
+        box(self.top, MET4, EXIT_X[0], y0 + LINE_Y[0], EXIT_X[1], self.top_edge)
+        label(self.top, MET4, "top", sum(EXIT_X) / 2, self.top_edge - 0.2)
 
     def shield_plane(self):
         rows = len(self.rows)
         x1 = (self.cols - 1) * PITCH_X + PLATE_BOX[2] + 1.0
         y1 = (rows - 1) * self.pitch_y + PLATE_BOX[3] + SHIELD_MARGIN
         self.right, self.top_edge = x1 + MARGIN, y1 + MARGIN
-        if not self.shield:
-            return
         # the plane is drawn as abutting strips. a short piece of plane
         # between two slots trips magic's met2.3a, so such slots are merged
         left, bottom = -1.0, -SHIELD_MARGIN
@@ -372,12 +352,12 @@ def draw_fine(array, fine_row_index):
 
 
 def matched_and_others(groups, matched_names):
-    matched = [(f"{net}", units) for net, units in groups if net in matched_names]
+    matched = [(net, units) for net, units in groups if net in matched_names]
     others = [(net, units) for net, units in groups if net not in matched_names]
     return matched, others
 
 
-def cdac_p(library, shield=True):
+def cdac_p(library):
     groups = [("vss" if group == "vss" else f"p{group}", units) for group, units in P_GROUPS]
     matched, others = matched_and_others(groups, ("pdp1", "pdp2", "pup2", "pdp3", "pdp4", "pup4"))
     # the odd groups pdp4 and pup4 take the centre and the cell beside it
@@ -388,18 +368,18 @@ def cdac_p(library, shield=True):
     width = len(grid[0])
     start = (width - len(fine)) // 2
     fine_row = [DUMMY] * start + fine + [DUMMY] * (width - start - len(fine))
-    array = Array("cdac_p", grid, fine_row, shield=shield)
-    array.draw(library, exit_col=start - 2)
+    array = Array("cdac_p", grid, fine_row)
+    array.draw(library)
     draw_fine(array, len(array.rows) - 2)
     return array, grid
 
 
-def cdac_n(library, shield=True):
+def cdac_n(library):
     groups = [("vss" if group == "vss" else f"n{group}", units) for group, units in N_GROUPS]
     matched, others = matched_and_others(groups, ("ndn1", "ndn3"))
     grid = place(31, 31, matched, others, spares=3)
-    array = Array("cdac_n", grid, shield=shield)
-    array.draw(library, exit_col=len(grid[0]) // 2 - 3)
+    array = Array("cdac_n", grid)
+    array.draw(library)
     return array, grid
 
 
