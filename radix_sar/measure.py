@@ -114,8 +114,8 @@ def mim_farads(parameters):
 def array_groups(netlist_text, cells=("cdac_p", "cdac_n")):
     """Capacitance in farads between each array's top plate and each other net.
 
-    MIM units and the wiring capacitors of an extracted netlist count alike;
-    groups are keyed (cell, net).
+    MIM units and the wiring capacitors of an extracted netlist count alike.
+    Groups are keyed (cell, net).
     """
     groups = defaultdict(float)
     current = None
