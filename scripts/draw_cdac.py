@@ -94,24 +94,36 @@ def smooth_round_robin(weights, slots):
     return order
 
 
-def place(rows, cols, matched, others, spares=0):
+def grid_size(units):
+    """Odd rows and columns for a count of units, with the fewest spare cells."""
+    best = None
+    for rows in range(3, 200, 2):
+        cols = math.ceil(units / rows)
+        cols += 1 - cols % 2
+        if not 0.6 <= rows / cols <= 1.7:
+            continue
+        key = (rows * cols - units, abs(rows - cols))
+        if best is None or key < best[0]:
+            best = (key, rows, cols)
+    return best[1], best[2]
+
+
+def place(rows, cols, matched, others):
     """Grid of bottom-plate nets, matched groups point-symmetric about the centre.
 
     An odd matched group takes the centre, or one cell of the pair beside it,
-    so its centroid is off by at most a pitch over its count.
+    so its centroid is off by at most a pitch over its count. Spare cells are
+    placed in pairs about the centre, and the centre too for an odd number.
     """
     cells = rows * cols
     if rows % 2 == 0 or cols % 2 == 0:
         raise ValueError("the grid needs a centre cell")
-    needed = sum(units for _, units in matched) + sum(units for _, units in others) + spares
-    if needed != cells:
-        raise ValueError(f"{needed} units and spares for {cells} cells")
+    spares = cells - sum(units for _, units in matched) - sum(units for _, units in others)
+    if spares < 0:
+        raise ValueError(f"{-spares} units more than {cells} cells")
 
     grid = [[None] * cols for _ in range(rows)]
     centre = cells // 2
-
-    def cell_of(index):
-        return divmod(index, cols)
 
     def mirror(index):
         return cells - 1 - index
@@ -119,23 +131,26 @@ def place(rows, cols, matched, others, spares=0):
     singles = [net for net, units in matched if units % 2]
     if len(singles) > 2:
         raise ValueError("at most two matched groups of odd count")
+    if len(singles) + spares % 2 > 2:
+        raise ValueError("an odd number of spares beside two odd matched groups")
 
     reserved = {}
     pool = []
-    if singles:
-        reserved[centre] = singles[0]
-    if len(singles) == 2:
-        reserved[centre - 1] = singles[1]
-        pool.append(centre + 1)
+    beside = [centre - 1 - step for step in range(centre)]
     if spares % 2:
         reserved[centre] = TIED
-    if spares >= 3:
-        reserved[centre - 1] = TIED
-        reserved[centre + 1] = TIED
-    if spares > 3:
-        raise ValueError("at most three spares")
+    elif singles:
+        reserved[centre] = singles.pop(0)
+    if singles:
+        index = beside.pop(0)
+        reserved[index] = singles.pop(0)
+        pool.append(mirror(index))
     if centre not in reserved:
         pool.append(centre)
+    for _ in range(spares // 2):
+        index = beside.pop(0)
+        reserved[index] = TIED
+        reserved[mirror(index)] = TIED
 
     pair_indices = [index for index in range(centre)
                     if index not in reserved and mirror(index) not in reserved]
@@ -157,7 +172,7 @@ def place(rows, cols, matched, others, spares=0):
     for index, net in zip(pool, fill):
         reserved[index] = net
     for index, net in reserved.items():
-        row, col = cell_of(index)
+        row, col = divmod(index, cols)
         grid[row][col] = net
     return grid
 
@@ -362,7 +377,7 @@ def cdac_p(library):
     matched, others = matched_and_others(groups, ("pdp1", "pdp2", "pup2", "pdp3", "pdp4", "pup4"))
     # the odd groups pdp4 and pup4 take the centre and the cell beside it
     matched.sort(key=lambda item: (item[1] % 2 == 0, item[0] != "pdp4"))
-    grid = place(29, 33, matched, others)
+    grid = place(*grid_size(sum(units for _, units in groups)), matched, others)
 
     fine = [f"p{group}" for group, units in FINE_GROUPS for _ in range(units)] + [BRIDGE] * BRIDGE_UNITS
     width = len(grid[0])
@@ -377,7 +392,7 @@ def cdac_p(library):
 def cdac_n(library):
     groups = [("vss" if group == "vss" else f"n{group}", units) for group, units in N_GROUPS]
     matched, others = matched_and_others(groups, ("ndn1", "ndn3"))
-    grid = place(31, 31, matched, others, spares=3)
+    grid = place(*grid_size(sum(units for _, units in groups)), matched, others)
     array = Array("cdac_n", grid)
     array.draw(library)
     return array, grid
