@@ -112,8 +112,8 @@ def place(rows, cols, matched, others):
     """Grid of bottom-plate nets, matched groups point-symmetric about the centre.
 
     An odd matched group takes the centre, or one cell of the pair beside it,
-    so its centroid is off by at most a pitch over its count. Spare cells are
-    placed in pairs about the centre, and the centre too for an odd number.
+    so its centroid is off by at most a pitch over its count. Spare cells
+    take the centre for an odd number and pairs about it.
     """
     cells = rows * cols
     if rows % 2 == 0 or cols % 2 == 0:
@@ -131,8 +131,6 @@ def place(rows, cols, matched, others):
     singles = [net for net, units in matched if units % 2]
     if len(singles) > 2:
         raise ValueError("at most two matched groups of odd count")
-    if len(singles) + spares % 2 > 2:
-        raise ValueError("an odd number of spares beside two odd matched groups")
 
     reserved = {}
     pool = []
@@ -144,7 +142,10 @@ def place(rows, cols, matched, others):
     if singles:
         index = beside.pop(0)
         reserved[index] = singles.pop(0)
-        pool.append(mirror(index))
+        if singles:
+            reserved[mirror(index)] = singles.pop(0)
+        else:
+            pool.append(mirror(index))
     if centre not in reserved:
         pool.append(centre)
     for _ in range(spares // 2):
