@@ -29,8 +29,10 @@ CAPM = (89, 44)
 BOUNDARY = (235, 4)
 LABEL_TYPE = 5
 
-# the unit as magic's generator draws it for w=1 l=1, with capm's corner at
-# the origin and the bottom plate's via on the right
+# capm, its contact and the met4 pad as the kit's magic procedure
+# sky130_fd_pr__cap_mim_m3_1_draw makes them for w=1 l=1 (its gencell refuses
+# sizes under 2 um, both decks accept 1 um), with capm's corner at the origin.
+# the bottom plate's via2 sits on the plate's right extension
 CAPM_BOX = (0.0, 0.0, 1.0, 1.0)
 MIMCC_BOX = (0.4, 0.4, 0.6, 0.6)
 PAD_BOX = (0.195, 0.195, 0.805, 0.805)
