@@ -56,6 +56,12 @@ STUB_TOP = 0.685
 # starts 0.28 um lower still (met2.3a beside the shield)
 ROW_BASE = 1.125
 SHIELD_GAP = 0.3
+# a band shield keeps 1.36 um from every capm (capm.11) and 1.22 um from every
+# bottom plate (capm.2b_a), so a pitch of 5 um leaves it 1.28 um tall
+BAND_SHIELD_Y = (2.36, 1.36)
+BAND_SHIELD_X = (0.7, 2.3)
+BAND_VIA_X = (2.0, 2.2)
+SHIELDED_PITCH_Y = 5.0
 SHIELD_MARGIN = 4.0
 PIECE_MIN = 3.5
 TRUNK_WIDTH = 0.4
@@ -226,7 +232,7 @@ class Array:
         self.tracks = [self.row_tracks(line) for line in self.rows]
         self.most = max(len(tracks) for tracks in self.tracks)
         depth = ROW_BASE + TRACK_START + TRACK_PITCH * (self.most - 1)
-        self.pitch_y = max(2.5, math.ceil(depth * 10 + 0.15) / 10)
+        self.pitch_y = max(SHIELDED_PITCH_Y, math.ceil(depth * 10 + 0.15) / 10)
         self.stubs = []
 
     @staticmethod
@@ -262,6 +268,7 @@ class Array:
         self.trunks(nets)
         self.shield_plane()
         self.top_lines()
+        self.band_shields()
         self.outline()
         library.add(self.top)
         return nets
@@ -344,6 +351,21 @@ class Array:
             if y1 - y >= PIECE_MIN:
                 box(self.top, MET2, start, y, end, y1)
         label(self.top, MET2, "vss", -0.5, -0.5)
+
+    def band_shields(self):
+        # grounded met3 across the middle of each band between rows. it covers
+        # the slots where the tracks cross them, which otherwise couple a
+        # group's track to the top plate by its length and not by its units
+        low, high = BAND_SHIELD_Y[0], self.pitch_y - BAND_SHIELD_Y[1]
+        x0, _ = self.origin(0, 1)
+        x1, _ = self.origin(0, self.cols - 2)
+        middle = (low + high) / 2
+        for row in range(len(self.rows) - 1):
+            _, y = self.origin(row, 0)
+            box(self.top, MET3, x0 + BAND_SHIELD_X[0], y + low, x1 + BAND_SHIELD_X[1], y + high)
+            for col in range(1, self.cols - 1):
+                x, _ = self.origin(row, col)
+                box(self.top, VIA2, x + BAND_VIA_X[0], y + middle - 0.1, x + BAND_VIA_X[1], y + middle + 0.1)
 
     def outline(self):
         box(self.top, BOUNDARY, self.left, self.bottom, self.right, self.top_edge)
