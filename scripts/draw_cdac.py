@@ -49,7 +49,10 @@ LINE_Y = (0.505, 0.805)
 PITCH_X = 2.9
 TRACK_PITCH = 0.4
 TRACK_START = 0.2
-TRACK_HALF = 0.13
+# tracks are drawn at the minimum width and widened only at their vias, which
+# halves the coupling between neighbouring tracks
+TRACK_HALF = 0.07
+VIA1_PAD = (0.16, 0.13)
 VIA1_HALF = 0.075
 STUB_TOP = 0.685
 # a stub ends 0.16 um below its track's centre, and the stub of the row below
@@ -80,6 +83,11 @@ def snap(value):
 def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                              layer=layer[0], datatype=layer[1]))
+
+
+def via1(cell, x, y):
+    box(cell, VIA1, x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF)
+    box(cell, MET1, x - VIA1_PAD[0], y - VIA1_PAD[1], x + VIA1_PAD[0], y + VIA1_PAD[1])
 
 
 def label(cell, layer, text, x, y):
@@ -283,7 +291,7 @@ class Array:
         depth = self.most - 1 if first <= row <= last else len(self.tracks[row]) - 1
         end = self.track_y(row, depth) - VIA1_HALF - 0.085
         box(self.top, MET2, x + STUB_X[0], end, x + STUB_X[1], y + STUB_TOP)
-        box(self.top, VIA1, x + VIA1_X[0], track_y - VIA1_HALF, x + VIA1_X[1], track_y + VIA1_HALF)
+        via1(self.top, x + sum(VIA1_X) / 2, track_y)
         self.stubs.append((x + STUB_X[0], end, x + STUB_X[1], y + STUB_TOP))
 
     def trunks(self, nets):
@@ -301,10 +309,9 @@ class Array:
                 columns = [col for col, cell in enumerate(self.rows[row]) if cell == net]
                 y = self.track_y(row, track)
                 x0, x1 = self.trunk_x[net]
-                far = self.origin(row, max(columns))[0] + VIA1_X[1] + 0.1
+                far = self.origin(row, max(columns))[0] + sum(VIA1_X) / 2
                 box(self.top, MET1, x0, y - TRACK_HALF, far, y + TRACK_HALF)
-                box(self.top, VIA1, (x0 + x1) / 2 - VIA1_HALF, y - VIA1_HALF,
-                    (x0 + x1) / 2 + VIA1_HALF, y + VIA1_HALF)
+                via1(self.top, (x0 + x1) / 2, y)
                 highest[net] = max(highest.get(net, y), y)
         for net, (x0, x1) in self.trunk_x.items():
             box(self.top, MET2, x0, bottom, x1, highest[net] + 0.2)
