@@ -60,11 +60,10 @@ STUB_TOP = 0.685
 ROW_BASE = 1.125
 SHIELD_GAP = 0.3
 # a band shield keeps 1.36 um from every capm (capm.11) and 1.22 um from every
-# bottom plate (capm.2b_a), so a pitch of 5 um leaves it 1.28 um tall
+# bottom plate (capm.2b_a), so it fits only where the rows are 4 um apart
 BAND_SHIELD_Y = (2.36, 1.36)
 BAND_SHIELD_X = (0.7, 2.3)
 BAND_VIA_X = (2.0, 2.2)
-SHIELDED_PITCH_Y = 5.0
 SHIELD_MARGIN = 4.0
 PIECE_MIN = 3.5
 TRUNK_WIDTH = 0.4
@@ -240,7 +239,7 @@ class Array:
         self.tracks = [self.row_tracks(line) for line in self.rows]
         self.most = max(len(tracks) for tracks in self.tracks)
         depth = ROW_BASE + TRACK_START + TRACK_PITCH * (self.most - 1)
-        self.pitch_y = max(SHIELDED_PITCH_Y, math.ceil(depth * 10 + 0.15) / 10)
+        self.pitch_y = max(2.5, math.ceil(depth * 10 + 0.15) / 10)
         self.stubs = []
 
     @staticmethod
@@ -364,6 +363,8 @@ class Array:
         # the slots where the tracks cross them, which otherwise couple a
         # group's track to the top plate by its length and not by its units
         low, high = BAND_SHIELD_Y[0], self.pitch_y - BAND_SHIELD_Y[1]
+        if high - low < 0.3:
+            return
         x0, _ = self.origin(0, 1)
         x1, _ = self.origin(0, self.cols - 2)
         middle = (low + high) / 2
