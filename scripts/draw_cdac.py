@@ -49,8 +49,8 @@ LINE_Y = (0.505, 0.805)
 PITCH_X = 2.9
 TRACK_PITCH = 0.4
 TRACK_START = 0.2
-# tracks are drawn at the minimum width and widened only at their vias, which
-# halves the coupling between neighbouring tracks
+# tracks are drawn at the minimum width and widened only at their vias, so
+# neighbouring tracks are 0.26 um apart and not 0.14 um
 TRACK_HALF = 0.07
 VIA1_PAD = (0.16, 0.13)
 VIA1_HALF = 0.075
@@ -60,7 +60,7 @@ STUB_TOP = 0.685
 ROW_BASE = 1.125
 SHIELD_GAP = 0.3
 # a band shield keeps 1.36 um from every capm (capm.11) and 1.22 um from every
-# bottom plate (capm.2b_a), so it fits only where the rows are 4 um apart
+# bottom plate (capm.2b_a), so it fits only at a row pitch of 4.02 um or more
 BAND_SHIELD_Y = (2.36, 1.36)
 BAND_SHIELD_X = (0.7, 2.3)
 BAND_VIA_X = (2.0, 2.2)
