@@ -135,7 +135,8 @@ let previous_high = 0
 
 * the threshold is the plate difference just before decision 10 at which that
 * decision flips. nine halvings of +/-5 mv around the nominal end point, and
-* the plates are read at each trial, so the steps need not be exact
+* the plates are read at each trial, so the steps need not be exact. decision
+* 9 must have the sign under test at the last trial
 let index = 0
 while index < count
   foreach group dp1 dp2 dp3 dp4 dp5 dp6 up1 up2 up3 up4 up5 up6
@@ -166,9 +167,11 @@ while index < count
       else
         let low = middle
       end
-      let previous_high = previous_decision gt half
-      if previous_high ne $sign
-        let path_errors = path_errors + 1
+      if step eq 8
+        let previous_high = previous_decision gt half
+        if previous_high ne $sign
+          let path_errors = path_errors + 1
+        end
       end
       destroy
       let step = step + 1
