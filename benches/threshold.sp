@@ -18,7 +18,8 @@ lreference vref_wire vref 1n
 vclock clock_src 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clock_src clk_pad 50
 
-* plate levels, each through its own sampling switch
+* plate levels, each through its own sampling switch. gnd_sense carries the n
+* plate's level, so the open test switch sees it on its far side
 vplate_p plate_p_src 0 {common_mode + swing/2}
 rplate_p plate_p_src vin 1k
 vplate_n plate_n_src 0 {common_mode - swing/2}
