@@ -135,7 +135,7 @@ let end_offset = 0
 let previous_high = 0
 
 * the threshold is the plate difference just before decision 10 at which that
-* decision flips. nine halvings of +/-5 mv around the nominal end point, and
+* decision flips. seven halvings of +/-2 mv around the nominal end point, and
 * the plates are read at each trial, so the steps need not be exact. decision
 * 9 must have the sign under test at the last trial
 let index = 0
@@ -149,10 +149,10 @@ while index < count
 
   foreach sign 1 0
     alterparam positive = $sign
-    let low = -5m
-    let high = 5m
+    let low = -2m
+    let high = 2m
     let step = 0
-    while step < 9
+    while step < 7
       let middle = 0.5 * (low + high)
       alterparam trial = $&middle
       reset
@@ -168,7 +168,7 @@ while index < count
       else
         let low = middle
       end
-      if step eq 8
+      if step eq 6
         let previous_high = previous_decision gt half
         if previous_high ne $sign
           let path_errors = path_errors + 1
@@ -177,7 +177,7 @@ while index < count
       destroy
       let step = step + 1
     end
-    if (high ge 5m) or (low le -5m)
+    if (high ge 2m) or (low le -2m)
       let bracket_errors = bracket_errors + 1
     end
     let thresholds[2 * index + 1 - $sign] = (0.5 * (low + high) + end_offset) * 1e3
