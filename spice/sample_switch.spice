@@ -15,9 +15,11 @@ xn out on in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=
 * is nearly off
 xp out on_b in vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* half-width dummy on the plate, switched the other way. when the switch
-* opens it turns on and takes back from the plate the half of the pmos
-* channel charge that landed there, above the same threshold, so the bend
-* of the pedestal falls from 1.55 to 0.18 lsb at tt and 1.69 to 0.95 at ff_hot
+* half-width dummy on the plate, switched the other way. it takes back half of
+* the pmos channel charge when the switch opens, so the held voltage bends by
+* 0.18 lsb instead of 1.55 at tt. the converter sees the charge at the final
+* common mode, where both plates' dummies hold the same channel, so the dummy
+* leaves the bend of the sampled charge as it is (2.06 lsb at tt, 2.01 without
+* it; pedestal bench)
 xdummy out on out vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 .ends sample_switch

@@ -69,7 +69,14 @@ xdecap vref vss ref_decap
 * comparator
 xcmpen cmp_en vss vss vdd vdd cmp_en_buf sky130_fd_sc_hd__buf_2
 xclk clk_pad cmp_en_buf clk clk_cmp vdd vss clock_buffer
-xcmp top_p top_n clk_cmp outp outn vdd vss strongarm
+* the comparator's gates are held at gnd_sense while the plates sample, and
+* join the plates with the comparator enable, 31 ns after the switches open,
+* so that their charge at the input stays out of the sampled charge
+xjoin cmp_en vss vss vdd vdd join sky130_fd_sc_hd__buf_2
+xhold sample_n vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
+xisop top_p cmp_p gnd_sense join hold vdd vss plate_isolation
+xison top_n cmp_n gnd_sense join hold vdd vss plate_isolation
+xcmp cmp_p cmp_n clk_cmp outp outn vdd vss strongarm
 xlatch outp outn q q_b vdd vss sr_latch
 xdecision q vss vss vdd vdd decision sky130_fd_sc_hd__buf_2
 * equal load on the latch's other side
