@@ -115,6 +115,37 @@ at every corner, the fine half step measures 0.4915, 0.4928 and 0.4842 units,
 and the reference droops 2.7, 2.2 and 3.0 mV (dac_settle bench, schematic,
 tt, ss_cold, ff_hot).
 
+## Drawn arrays
+
+**Magic refuses a 1 um unit.** Magic's MIM generator has a 2 um minimum, so
+the drawing script copies the capm, contact and met4 pad layers of the kit's
+own drawing routine for one unit. Both DRC decks accept a 1 um capm.
+
+**Shield slots against met2 spacing.** The first shield left stubs 0.14 um
+apart inside a slot and short pieces of shield between slots, and Magic found
+630 met2.3a errors on cdac_p and 50 on cdac_n. The stubs are now 0.28 um
+apart, the short pieces are left out, and the grounded plates' vias sit
+outside the slot columns.
+
+**Wiring that depended on the track.** Each bottom-plate stub first ran only
+to its own track, so the wiring a unit carried depended on the track's place
+(0.196 fF on Dp1, 0.237 fF on Dp4) and W4 came out 1.06 % off its count. Every
+stub now runs to the last track.
+
+**Top-plate lines on met4.** Vertical met4 lines for the top plate put 198 fF
+on vss on the P array; grounded met4 beside them cut the weight error to
+0.17 % but raised the P plate's wiring to vss to 787 fF (about 290 units),
+so the top plate now has one line a row (about 160 fF).
+
+**Spread groups couple through the shield's slots.** Groups spread over many
+rows carried up to about 1 % of a unit more wiring a unit than contiguous
+ones, through the slots of the grounded met2 plane. Grounded met3 strips
+between the rows and minimum-width tracks took the error down. With strips on
+both arrays at a 5 um row pitch it fell to 0.15 %, but the 35 fF that they
+added to the N plate put the untrimmed converter at 32.9 LSB at ff_hot, over
+the main row. cdac_n is back at its own pitch without strips (0.39 % worst
+error of W1 to W4 against their counts, array_weights row, extracted).
+
 ## Comparator
 
 **Kickback of the tail.** The first tail (w 4 um, l 0.15 um) switched on in
@@ -154,6 +185,29 @@ still seven times weaker than the tail that kicked the plates. The estimate is
 8.0 ns at 0.15, 0.4 and 0.7 V (ss_cold), with q and q_b correct for both
 signs, and the untrimmed converter reads 14.5 LSB worst (convert bench, tt,
 schematic; 19.5 LSB before). The comparator takes 790 fJ a decision at tt.
+
+**Threshold that followed the decision path.** On floating plates the
+comparator's threshold moved from -0.52 mV at 0.2 V of common mode to
++1.95 mV at 0.7 V at tt (threshold bench, schematic, before the mend), and
+decision 9 came out wrong 7 times. An evaluation leaves no net charge on a
+plate (under 10 uV), and the memory of the previous decision is 0.04 mV at tt.
+The cause is the tail's kick, which rises in about 0.2 ns and lands on both
+plates: at tt and 0.7 V the N plate took 7.2 mV against 3.9 mV on the P plate,
+because the shift group's bottom plate, behind a 5.2 um LVT pull-up, followed
+about 70 % of the kick while groups held by NMOS pull-downs followed much less.
+Eight times wider devices on every driver cut the kick across the plates to
+-0.25 to +0.08 mV; eight times wider pull-ups alone made it worse (-0.25 to
++0.62 mV), because the load then depends on which way each group is held.
+Sixteen times wider pull-ups passed at ss_cold but left 0.38 mV at ff_hot, a
+third of it the reference's own bounce. A delayed reset release in the
+comparator (scratch copy) gave 0.345 mV at ff_hot and 0.7 V and was dropped.
+The pull-ups are now 0.32 um a unit (the shift's 164 um) and the pull-downs a
+tenth of that, in both drivers. The spread is 0.078, 0.038 and 0.172 mV at
+tt, ss_cold and ff_hot (threshold bench, schematic arrays, nine halvings of
++/-5 mV), the DAC settles in about 3 ns instead of 17 ns, and the reference
+droops 7.7, 6.2 and 10.5 mV instead of 2.7, 2.2 and 3.0 mV. Near the
+threshold at ff_hot the decisions were not monotonic between 0.063 and
+0.143 mV, so each ff_hot figure carries about 40 uV of numerical spread.
 
 ## Weight extraction
 
@@ -241,3 +295,22 @@ takes about 18 minutes when eight simulations share the cores.
 test-mode one and failed on the convert bench's records. It now accepts
 normal-mode records when the caller asks for them and still refuses them in
 the trim.
+
+**Single codes against the time step.** The dc bench at tt with a 0.1 ns
+largest step instead of 1 ns (the design before the input isolation and the
+driver changes, trim lifted by 4 units, scratch runs outside signoff with
+signoff's tt header) moved three single codes by one and the end-point figure
+from 2.675 to 2.1 LSB:
+
+| input (V) | 0 | 0.17 | 0.34 | 0.51 | 0.69 | 0.86 | 1.03 | 1.2 |
+|---|---|---|---|---|---|---|---|---|
+| 1 ns | 4 | 144 | 283 | 423 | 570 | 711 | 852 | 993 |
+| 0.1 ns | 4 | 144 | 283 | 422 | 570 | 711 | 851 | 992 |
+
+That is more than the 0.5 LSB a single-code figure may move, so each level
+is now converted at 0, 1/4, 1/2 and 3/4 LSB above it and the codes are
+averaged. Rerun the same way, the mean codes were 4.50, 144.00, 283.50,
+422.75, 570.50, 711.75, 852.50 and 993.50 at 1 ns, and 4.50, 144.00, 283.25,
+422.50, 570.00, 711.25, 851.75 and 992.75 at 0.1 ns, and the end-point figure
+moved from 2.675 to 2.744 LSB, 0.07 LSB. The 0.1 ns run took about four times
+the CPU time (3057 s against 768 s for the single-code bench).
