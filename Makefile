@@ -40,23 +40,21 @@ trim: build
 	cp build/signoff/adc.sim.weights/spec/weights/$(CORNER)/weight_table.txt build/trim/weight_table_$(CORNER).txt
 	@cat build/trim/weight_table_$(CORNER).txt
 
-# block benches at the crossings of the specification's ranges, outside CI
+# block benches at the crossings of the specification's ranges, outside CI;
+# each bench at each crossing is one signoff sim, JOBS of them at a time
 CROSSINGS := ss_cold_typ_rc ff_hot_1v62 ss_rc_low ff_rc_high
-CROSSING_BENCHES := comparator comparator_noise sample_switch dac_settle
+CROSSING_BENCHES := comparator comparator_noise sample_switch pedestal dac_settle threshold
 CROSSING_CONVERT := ff_hot_1v62
+JOBS ?= 8
 
 crossings: build
 	@rm -rf build/crossings && mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "== $$bench at $$corner"; \
-	    signoff sim crossings/adc.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || true; \
-	  done; \
-	done; \
-	for corner in $(CROSSING_CONVERT); do \
-	  echo "== convert at $$corner"; \
-	  signoff sim crossings/adc.toml convert --corner $$corner > build/crossings/convert.$$corner.log 2>&1 || true; \
-	done; \
+	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	     echo "$$bench $$corner"; done; done; \
+	   for corner in $(CROSSING_CONVERT); do echo "convert $$corner"; done; } | \
+	 xargs -P $(JOBS) -L 1 sh -c 'echo "== $$0 at $$1"; \
+	   signoff sim crossings/adc.toml $$0 --corner $$1 -j 1 --out build/crossings/run.$$0.$$1 \
+	   > build/crossings/$$0.$$1.log 2>&1 || true'
 	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.md
 
 test:

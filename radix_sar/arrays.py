@@ -5,13 +5,13 @@ from .code import NOMINAL_UNITS, mid_scale
 UP_STEPS = (2, 4, 5, 6, 7, 8, 9, 10)
 DOWN_N_STEPS = (1, 3)
 TRIM_UNITS = (1, 2, 4, 8, 16, 32)
-SHIFT_UNITS = 513
+SHIFT_UNITS = 502
 # the untrimmed converter (trim_offset at 32) reads 8 codes high with this
 # shift, which centres its error band: the gain must sit near -2 % so that
 # 1.2 V stays below code 1023 at the low-capacitance corner
 BALANCED_TRIM = mid_scale(NOMINAL_UNITS) - SHIFT_UNITS
-FIXED_P_UNITS = 113
-FIXED_N_UNITS = 22
+FIXED_P_UNITS = 82
+FIXED_N_UNITS = 10
 BRIDGE_UNITS = 1
 FINE_UNITS = (1, 2, 4)
 

@@ -5,12 +5,17 @@
     python3 -m radix_sar.bench dc        trim, then eight dc inputs
 
 Each transistor run is one ngspice deck built around benches/include/converter.spi,
-with the controller in Icarus; its conversions come back as records.
+with the controller in Icarus; its conversions come back as records. The
+weight runs of a trim, one for each dither code, and the dc inputs, one run
+for each sub-LSB offset, are separate decks run side by side; each starts
+with a conversion whose result is not used, so that every conversion that
+counts follows another one, as in a long run.
 """
 
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .code import NOMINAL_WEIGHTS, OFFSET_MID, Setting, EIGHTHS
@@ -124,6 +129,12 @@ rusage trantime
             raise BenchError(f"{deck.name} wrote no records; see {log}")
         return parse_records(records.read_text(), expected=count, test_only=False), text
 
+    def run_many(self, jobs):
+        """Several runs side by side, one ngspice process each; results in the order given."""
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            futures = [pool.submit(self.run, *job) for job in jobs]
+            return [future.result() for future in futures]
+
     def array(self):
         return capacitance_weights(array_groups(Path(self.netlist).read_text()))
 
@@ -181,11 +192,18 @@ def trim(runs, dithers, name="trim"):
     offset = offset_code(records, NOMINAL_WEIGHTS, OFFSET_MID, lift=ZERO_LIFT_UNITS)
     top_p_min = probe(text, "top_p_min_mv")
 
-    sequence = [Setting(), Setting(dither=4)] + weight_sequence(dithers=dithers)
-    records, _ = runs.run(f"{name}_weights", sequence, [0.0] * len(sequence),
-                          trim=(NOMINAL_WEIGHTS, offset))
-    residual = mean_residue(records[:2], NOMINAL_WEIGHTS)
-    table = extract_weights(records[2:], NOMINAL_WEIGHTS)
+    # one run for each dither code; the first also measures the residue left
+    # by the new offset code, and the others start with an unused conversion
+    jobs = []
+    for index, dither in enumerate(dithers):
+        lead = [Setting(), Setting(dither=4)] if index == 0 else [Setting()]
+        sequence = lead + weight_sequence(dithers=(dither,))
+        jobs.append((f"{name}_weights_d{dither}", sequence, [0.0] * len(sequence),
+                     (NOMINAL_WEIGHTS, offset)))
+    results = runs.run_many(jobs)
+    residual = mean_residue(results[0][0][:2], NOMINAL_WEIGHTS)
+    measured = results[0][0][2:] + [record for records, _ in results[1:] for record in records[1:]]
+    table = extract_weights(measured, NOMINAL_WEIGHTS)
     return table, offset, before, residual, top_p_min
 
 
@@ -215,15 +233,26 @@ def weights_bench():
     figure("error_lsb", max(abs(error) for error in errors))
 
 
+def level_codes(runs_codes, levels):
+    """Codes level by level, each level's offsets together, from one list of codes a run."""
+    if not runs_codes or any(len(codes) != levels for codes in runs_codes):
+        raise BenchError(f"each offset's run must give {levels} codes")
+    return [codes[level] for level in range(levels) for codes in runs_codes]
+
+
 def dc_bench():
     runs = Runs()
     table, offset, before, residual, _ = trim(runs, dithers())
     write_table(runs.folder, table, offset)
     lsb = runs.vref / FULL_SCALE_CODES
-    inputs = [level + shift * lsb for level in DC_LEVELS for shift in DC_OFFSETS_LSB]
-    records, _ = runs.run("dc", [None] * (len(inputs) + 1), [inputs[0]] + inputs,
-                          trim=(table, offset))
-    codes = [record.code for record in records[1:]]
+    jobs = []
+    for index, shift in enumerate(DC_OFFSETS_LSB):
+        inputs = [level + shift * lsb for level in DC_LEVELS]
+        jobs.append((f"dc_{index}", [None] * (len(inputs) + 1), [inputs[0]] + inputs,
+                     (table, offset)))
+    results = runs.run_many(jobs)
+    codes = level_codes([[record.code for record in records[1:]] for records, _ in results],
+                        len(DC_LEVELS))
     means = mean_codes(codes, len(DC_OFFSETS_LSB))
     ends = codes[::len(DC_OFFSETS_LSB)]
     for index, level in enumerate(DC_LEVELS):

@@ -1,7 +1,7 @@
 import pytest
 
 from radix_sar.bench import (STEP_NS, STEP_VARIABLE, TRIM_DITHERS, DITHER_VARIABLE, BenchError,
-                              dithers, probe, step_ns)
+                              dithers, level_codes, probe, step_ns)
 
 
 def test_dithers_default_and_set(monkeypatch):
@@ -47,3 +47,15 @@ def test_step_garbled_or_coarser(monkeypatch, text):
     monkeypatch.setenv(STEP_VARIABLE, text)
     with pytest.raises(BenchError):
         step_ns()
+
+
+def test_level_codes_put_each_levels_offsets_together():
+    # two offsets' runs over three levels
+    assert level_codes([[10, 20, 30], [11, 21, 31]], 3) == [10, 11, 20, 21, 30, 31]
+    assert level_codes([[11, 21, 31], [10, 20, 30]], 3) == [11, 10, 21, 20, 31, 30]
+
+
+@pytest.mark.parametrize("runs_codes", [[], [[10, 20, 30], [11, 21]], [[10, 20]]])
+def test_level_codes_short_or_missing_run(runs_codes):
+    with pytest.raises(BenchError):
+        level_codes(runs_codes, 3)

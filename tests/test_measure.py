@@ -147,11 +147,11 @@ def array_netlist():
 
 def test_array_weights_known_answer():
     weights = capacitance_weights(array_groups(array_netlist()))
-    # the p side holds 957 units under its top plate, the n side 958
-    assert weights[0] == pytest.approx((280 / 957 + 280 / 958) / 2)
-    assert weights[1] == pytest.approx(150 / 957)
-    assert weights[2] == pytest.approx((80 / 957 + 80 / 958) / 2)
-    assert weights[9] == pytest.approx(1 / 957)
+    # the p side holds 926 units under its top plate, the n side 935
+    assert weights[0] == pytest.approx((280 / 926 + 280 / 935) / 2)
+    assert weights[1] == pytest.approx(150 / 926)
+    assert weights[2] == pytest.approx((80 / 926 + 80 / 935) / 2)
+    assert weights[9] == pytest.approx(1 / 926)
 
 
 def test_array_weights_see_a_short_group():
@@ -162,7 +162,7 @@ def test_array_weights_see_a_short_group():
     shorter = "\n".join(line for line in lines if line not in dropped)
     nominal = capacitance_weights(array_groups(netlist))
     short = capacitance_weights(array_groups(shorter))
-    assert short[0] == pytest.approx((277 / 954 + 280 / 958) / 2)
+    assert short[0] == pytest.approx((277 / 923 + 280 / 935) / 2)
     assert short[0] < nominal[0]
     assert short[1] > nominal[1]
 
@@ -262,15 +262,22 @@ def test_extracted_missing_side_fails():
 
 def test_array_weight_errors_known_answer():
     groups = array_groups(array_netlist())
-    assert array_weight_errors(groups) == pytest.approx([0.0, 0.0, 0.0, 0.0], abs=0.05)
-    assert array_eighths(groups)[5:] == pytest.approx([96, 56, 32, 16, 8], abs=0.1)
+    # the n side's 935 units against the p side's 926 make the steps with a
+    # half on the n side (1 and 3) 0.48 % lighter than the others
+    assert array_weight_errors(groups) == pytest.approx([-0.194, 0.289, -0.194, 0.289], abs=0.002)
+
+    # with 9 units less on the n side's fixed group both sides hold 926
+    balanced = dict(groups)
+    balanced[("cdac_n", "vss")] -= 9 * UNIT_F
+    assert array_weight_errors(balanced) == pytest.approx([0.0, 0.0, 0.0, 0.0], abs=1e-6)
+    assert array_eighths(balanced)[5:] == pytest.approx([96, 56, 32, 16, 8], abs=0.001)
 
     # 15 units more on dp2 grow the down half of step 2 by 10 % and the p side
-    # by 1.6 %; after both sums are taken out step 2 reads 3.26 % high
-    heavier = dict(groups)
+    # by 1.6 %; after both sums are taken out step 2 reads 3.21 % high
+    heavier = dict(balanced)
     heavier[("cdac_p", "pdp2")] += 15 * UNIT_F
-    assert array_weight_errors(heavier) == pytest.approx([-0.936, 3.262, -0.936, -1.655], abs=0.01)
+    assert array_weight_errors(heavier) == pytest.approx([-0.905, 3.214, -0.905, -1.701], abs=0.01)
 
-    lighter = dict(groups)
+    lighter = dict(balanced)
     lighter[("cdac_p", "pdp2")] -= 15 * UNIT_F
-    assert array_weight_errors(lighter) == pytest.approx([0.926, -3.313, 0.926, 1.776], abs=0.01)
+    assert array_weight_errors(lighter) == pytest.approx([0.936, -3.327, 0.936, 1.761], abs=0.01)

@@ -82,6 +82,37 @@ budget is 2.5 kohm. With 1 kohm of source the track time constant is then
 9.5 ns, and the 219 ns of tracking still give 23 time constants, far more
 than the 8 that 11 bits need.
 
+**The sampled charge, not the held voltage.** The sample_switch bench
+judged the held voltage of one plate, but the converter compares charges
+after the plates have moved to the final common mode, so a bend that the
+held voltage hides can still reach the codes. The pedestal bench samples
+13 levels from 0 to 1.2 V onto the P plate with the input switch, the test
+switch and the comparator's input pair attached as in sar_core, refers the
+sampled charge to 0.4 V, and prints its bend from the end-point line in LSB,
+with and without the comparator. At tt the sampled charge bent by 2.06 LSB:
+1.76 from the switch and 0.30 from the comparator's gates (pedestal bench,
+schematic arrays, before the isolation). The half-width dummy that cut the
+held voltage's bend to 0.18 LSB leaves the sampled charge's bend as it is
+(2.01 LSB without it), because at the final common mode both plates'
+dummies hold the same channel.
+
+**Comparator gates held apart while sampling.** plate_isolation joins each
+plate to its comparator input through an LVT NMOS only on the comparator
+enable, 31 ns after the sampling switches open, and holds the gates at
+gnd_sense through a long standard-Vt NMOS while the plates sample. The
+gates' charge at the input is then out of the sampled charge: the bend fell
+from 2.06 to 1.74 LSB at tt, and is 0.63 LSB at ss_cold (pedestal bench,
+schematic arrays). The join device's own channel lowers the converter's gain
+by about 0.9 %.
+
+**Attempts on the switch itself.** A transmission gate sized against its
+charge bend (a narrower PMOS with a wider NMOS, so that the two channel
+charges cancel at mid-range) gave 1.23 LSB at tt but 2.53 LSB at ss_cold,
+where the NMOS carries most of the charge; it was dropped and the switch
+kept its sizes. A bootstrapped input switch was built and removed: the
+customer's brief has transmission gates sample onto the top plates and
+leaves a bootstrapped switch to later work.
+
 ## DAC arrays, drivers and reference
 
 **1.2 V clamped at code 1023 again.** With the larger comparator pair, the
@@ -99,6 +130,22 @@ the shift group is 8 units smaller (513), so the untrimmed converter reads
 code is 40, leaving 23 codes, 27 mV, for comparator offset on one side and
 40 on the other). The fixed groups are 16 units smaller than before (Fp 113,
 Fn 22, the N side keeping the 8 units that left the shift).
+
+**Gain after the drawn arrays.** The extracted arrays put 184 fF of wiring
+between the P top plate and ground and 128 fF on the N plate, against the
+50 fF that the schematic had estimated, so the gain rose by about 3.6 % at
+tt. With the fixed groups at 113 and 22 units the untrimmed converter read
+4.2, 9.6 and 14.2 LSB off (tt, ss_cold, ff_hot; convert bench, extracted
+arrays), but its slope at ff_hot was 1.1 % over the ideal, so the trimmed
+code at 1.2 V would pass 1023 there. The wiring does not follow the MIM
+corner, so the gain now spreads by about 3 % between ss_cold (high
+capacitance) and ff_hot. Fixed groups of 82 and 10, 76 and 6, and 70 and 1
+units were tried at ss_cold: 30.6, 36.6 and 40.6 LSB, each lower P group
+lowering the gain further. The fixed groups are 82 and 10 units, which puts
+the slope at ff_hot 1.3 % under the ideal, and the shift is 11 units
+smaller (502), which raises the untrimmed offset so that the error band is
+centred: 16.2, 24.6 and 15.6 LSB (tt, ss_cold, ff_hot; convert bench,
+extracted arrays). The balanced trim code is now 51 of 0 to 63.
 
 **Drivers on the reference.** The pull-ups that connect a group to vref are
 LVT PMOS with their n-well on vref, so a group at vref has no forward-biased
