@@ -39,8 +39,10 @@ xdp_level vdd vss vss vdd vdd dp_b sky130_fd_sc_hd__inv_2
 xup_level vss vss vss vdd vdd up_b sky130_fd_sc_hd__inv_2
 xdn_level vss vss vss vdd vdd dn_b sky130_fd_sc_hd__buf_2
 
-* p plate with the comparator
+* p plate with the comparator, its input reservoir as in sar_core
 rin_a vin_src vin_a 1k
+xcin_a1 vin_a vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcin_a2 vin_a vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xswin_a vin_a top_p sp_on sp_b vdd vss sample_switch
 xswtest_a gnd_sense top_p st_on vdd vss test_switch
 cwire_p top_p vss 50f
@@ -72,6 +74,8 @@ xdecision_b q_b vss vss vdd vdd decision_b sky130_fd_sc_hd__buf_2
 
 * the same p plate with the comparator detached behind its isolation switch
 rin_d vin_src vin_d 1k
+xcin_d1 vin_d vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcin_d2 vin_d vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xswin_d vin_d plate_d sp_on sp_b vdd vss sample_switch
 xswtest_d gnd_sense plate_d st_on vdd vss test_switch
 cwire_d plate_d vss 50f

@@ -14,6 +14,13 @@ xst_b sample_t vss vss vdd vdd st_b sky130_fd_sc_hd__inv_2
 xst st_b vss vss vdd vdd st_on sky130_fd_sc_hd__inv_2
 xsn_b sample_n vss vss vdd vdd sn_b sky130_fd_sc_hd__inv_2
 xsn sn_b vss vss vdd vdd sn_on sky130_fd_sc_hd__inv_2
+* a charge reservoir on the input side of the switch: the switch's channel
+* charge at turn-off divides toward it, so the bend of the sampled charge
+* falls by about a fifth (1.97 to 1.57 lsb at ff_hot, pedestal bench). two
+* kit mim units of 28 x 28 um, about 3.1 pf, bottom plate on vss; a larger
+* one gave no more
+xcin_a vin vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcin_b vin vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xswin vin top_p sp_on sp_b vdd vss sample_switch
 xswtest gnd_sense top_p st_on vdd vss test_switch
 xswref gnd_sense top_n sn_on sn_b vdd vss sample_switch

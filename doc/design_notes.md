@@ -113,6 +113,31 @@ kept its sizes. A bootstrapped input switch was built and removed: the
 customer's brief has transmission gates sample onto the top plates and
 leaves a bootstrapped switch to later work.
 
+**The switch's own charge against its edges.** What is left is the
+switch's: the sampled charge bends by 1.62, 0.59 and 1.97 LSB (tt, ss_cold,
+ff_hot; pedestal bench, extracted arrays, with the isolation), with a knee
+where the PMOS starts to conduct (0.6 V at tt, 0.5 V at ff_hot). The knee's
+change of slope is about 30 fF, close to the PMOS's whole channel, and the
+dc bench's codes at ff_hot follow the same curve. Scratch copies of the
+pedestal bench (not the design), charge bend at tt, ff_hot and ss_cold:
+
+| copy | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| the design | 1.62 | 1.97 | 0.59 |
+| without the plate-side dummy | 1.59 | 1.91 | |
+| 3, 10 or 30 pF on the switch's input side | 1.33 to 1.35 | 1.57 to 1.59 | 0.36 to 0.43 |
+| both gates slowed (30, 100 or 300 kohm in series) | 1.54 to 1.65 | 1.90 to 2.09 | 0.49 to 0.55 |
+| both gates slowed (300 kohm), no dummy | 1.39 | 1.68 | 0.38 |
+| 10 pF on the input side and both gates slowed (100 or 300 kohm) | 1.23 to 1.35 | 1.80 to 1.81 | 0.33 to 0.37 |
+| the NMOS gate slowed (30 or 100 kohm), so the PMOS opens first | 1.72 to 1.95 | 2.31 to 2.86 | 0.62 to 0.69 |
+| the PMOS gate slowed (30 or 100 kohm), so the NMOS opens first | 1.66 to 2.10 | 2.24 to 2.87 | 0.51 to 0.72 |
+
+Slower edges did not send the channel charge to the input side, and
+skewing the two gates made it worse. An input-side capacitor takes off
+about a fifth whatever its size; it is not in the design, since the gain is
+too small for the area of 3 pF of MIM and the input's charge kick that it
+would add.
+
 ## DAC arrays, drivers and reference
 
 **1.2 V clamped at code 1023 again.** With the larger comparator pair, the
