@@ -66,8 +66,10 @@ First review
      - medium
      - Every top-plate load counted and kept small. The main rows judge
        untrimmed codes within 32 LSB.
-     - convert bench at every corner: the untrimmed codes are at most 20.4,
-       27.4 and 20.1 LSB off at tt, ss_cold and ff_hot (schematic).
+     - convert bench at every corner: the untrimmed codes are at most 17.3,
+       27.3 and 17.3 LSB off at tt, ss_cold and ff_hot (extracted arrays;
+       the gain now spreads by about 3 % between ss_cold and ff_hot, since
+       the arrays' wiring does not follow the MIM corner).
    * - R8
      - Comparator offset depends on common mode, and the last decisions'
        common mode depends on the path.
@@ -83,8 +85,8 @@ First review
      - Switches close on the rising edge of cycle 0, the DAC returns on its
        falling edge.
      - weights bench prints the minimum of top_p in the first test-mode
-       conversion after a conversion at 0 V: -363, -271 and -426 mV at
-       tt, ss_cold and ff_hot (schematic), a dip of about 3 ns while the test switch is
+       conversion after a conversion at 0 V: -476, -415 and -444 mV at
+       tt, ss_cold and ff_hot (extracted arrays), a dip of about 3 ns while the test switch is
        closed and pulls the plate back, not a floating plate.
    * - R10
      - Off-leakage at ff_hot and switch conductance at ss_cold mid-rail were
@@ -122,8 +124,11 @@ First review
        by it.
      - CPU time recorded in the design notes (Simulation time) with the run
        that made it: 159 s of transient analysis for the convert bench's
-       five conversions at tt, with eight simulations on eight cores. The benches are not split yet; the dc and
-       weights benches each run their own trim.
+       five conversions at tt, with eight simulations on eight cores. The
+       trim's weight runs (one for each dither code) and the dc runs (one
+       for each sub-LSB offset) now run side by side; the dc and weights
+       benches each still run their own trim. The CI time of the last
+       clean-clone run is in the README.
    * - R15
      - Steps 7 to 10 have no redundancy (same as R3).
      - medium
@@ -153,8 +158,8 @@ Second review
        which is taken out of the sum, so later decisions fall on whole codes.
      - ``tests/test_code.py`` (the case itself: every code 1 unit wide);
        dac_settle bench measures the fine steps, and the project's row
-       fine_half_step holds the half-unit step to 0.45 to 0.55 unit (0.4915,
-       0.4931 and 0.4885 at tt, ss_cold and ff_hot, schematic).
+       fine_half_step holds the half-unit step to 0.45 to 0.55 unit (0.515,
+       0.511 and 0.520 at tt, ss_cold and ff_hot, extracted arrays).
    * - S2
      - Each test-mode residue is quantised to one unit, so averaging over
        noise alone cannot resolve a weight to 1/8 unit.
@@ -172,10 +177,97 @@ Second review
      - At the low-capacitance corner 1.2 V read above code 1023 and was
        clamped.
      - medium
-     - Fewer fixed units on each side (now Fp 113, Fn 22 with the shift at
-       513 units, after the comparator grew), so 1.2 V stays below code 1023
-       at the low-capacitance corner. The dc bench's end inputs are 0 and
-       1.2 V.
+     - Fewer fixed units on each side (now Fp 82, Fn 10 with the shift at
+       502 units, after the extracted arrays added their wiring to the top
+       plates), so 1.2 V stays below code 1023 at the low-capacitance
+       corner. The dc bench's end inputs are 0 and 1.2 V.
      - the project's row range_top (dc.top_code at most 1022 at every
-       corner): 995, 987 and 1007 at tt, ss_cold and ff_hot
-       (dc bench, schematic).
+       corner): 997, 971 and 1020 at tt, ss_cold and ff_hot
+       (dc bench, extracted arrays).
+
+Review of the first landed converter
+------------------------------------
+
+The first converter that converted at every corner was read again as
+netlists and waveforms and run outside its own benches (the Design Review
+document, section "Review of the first landed converter"). Its cases L1 to
+L6 and what was done about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - L1
+     - The bow after trim is real: held-out DC levels were up to 2.13, 2.50
+       and 2.50 LSB from the end-point line at tt, ss_cold and ff_hot, and
+       the dc bench gave 2.55, 1.475 and 2.725 LSB against 2 LSB.
+     - high
+     - Each cause shown at block level first. The pedestal bench samples 13
+       levels onto the P plate with the switch, the test switch and the
+       comparator attached and prints the bend of the sampled charge: 2.06
+       LSB at tt, 0.30 of it from the comparator's gates. The gates are now
+       held at gnd_sense while the plates sample and joined 31 ns after the
+       switches open (plate_isolation); the gates' part fell to 0.02 LSB.
+       The switch's own channel charge is partly taken by a 3.1 pF MIM
+       reservoir on its input side (bend 1.33, 0.37 and 1.54 LSB). Edge
+       rates, gate skew and a sized gate were tried and are recorded in the
+       design notes; a bootstrapped switch was not taken, since the brief
+       has transmission gates sample.
+     - pedestal bench; dc_linearity: 1.33, 1.38 and 1.56 LSB at tt,
+       ss_cold and ff_hot (dc bench, extracted arrays, each level averaged
+       over four sub-LSB offsets).
+   * - L2
+     - The comparator's threshold moved with common mode and decision path
+       in the converter (about 1 LSB at tt, 3 LSB at ff_hot), which its own
+       bench with 1 kohm sources could not see.
+     - high
+     - A threshold bench with both plates floating on their real loads runs
+       the last decisions' sequence after previous decisions of either
+       sign, from 0.2 to 0.7 V of common mode. The cause was the tail's kick,
+       which the N plate's shift group followed behind a weak pull-up; the
+       DAC pull-ups are now 0.32 um a unit and the pull-downs a tenth of
+       that, in both drivers.
+     - the project's row threshold_spread (at most 0.35 mV): 0.069, 0.056
+       and 0.328 mV at tt, ss_cold and ff_hot (threshold bench, extracted
+       arrays); the model's use of the curve is not built yet.
+   * - L3
+     - After trim the code at 0 V was 0 at ss_cold, so the bottom end could
+       sit on the clamp.
+     - medium
+     - The trim leaves the offset 4 units high, so 0 V reads a few codes
+       above 0.
+     - the project's row range_bottom (at least 1): 5, 4 and 5 at tt,
+       ss_cold and ff_hot (dc bench, extracted arrays); range_top: 997, 971
+       and 1020.
+   * - L4
+     - residual_offset was the test-mode residue only.
+     - low
+     - residual_offset is the normal-mode end-point line's code at 0 V
+       against the ideal line's; the test-mode residue is printed beside it.
+     - dc bench: residual_offset 5, 4 and 5 LSB (the 4 units of lift and
+       rounding), test_residue_lsb 4.25, 3.75 and 3.75.
+   * - L5
+     - Single codes near a transition moved with the time step.
+     - medium
+     - One dc run at tt with a tenfold finer step (0.1 ns) moved single
+       codes by one and the end-point figure by 0.575 LSB, more than 0.5
+       LSB, so each level is now the mean of four conversions at 0, 1/4,
+       1/2 and 3/4 LSB above it; rerun the same way the figure moved by
+       0.07 LSB.
+     - the recorded rerun (design notes, Single codes against the time
+       step: scratch runs at tt on the design before the isolation, both
+       sets of codes).
+   * - L6
+     - The climb of lower weights' errors into the upper weights is
+       self-consistent and bears on test_weights, not on DNL.
+     - low
+     - test_weights also runs with fixed-seed mismatch as the project's row
+       test_weights_mismatch (four samples at tt, each within 1 LSB).
+     - test_weights: 0.16, 0.27 and 0.28 LSB at tt, ss_cold and ff_hot
+       (weights bench, extracted arrays); test_weights_mismatch: see the
+       results table.

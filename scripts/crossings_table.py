@@ -6,6 +6,8 @@ from pathlib import Path
 
 ROW = re.compile(r"^row (\S+), ([^:]+): (\S+) ?(\S*) \((.+)\) at (\S+)")
 LOG = re.compile(r"^(\w+)\.(\w+)\.log$")
+# benches with no row of their own, and the figures of theirs that the table reports
+REPORTED = {"pedestal": ("charge_bend_lsb", "held_bend_lsb", "gate_bend_lsb")}
 
 INTRO = """# Crossings
 
@@ -25,7 +27,8 @@ corners are tt, ss_cold and ff_hot.
 | ff_rc_high | ff | 1.98 V | 125 C | high |
 
 Every row of a bench is printed at every crossing, also where signoff holds
-it at one CI corner only. A row missed here is either mended and kept, or
+it at one CI corner only. The pedestal bench has no row; its bends are
+reported. A row missed here is either mended and kept, or
 listed in signoff/pending.
 
 | bench | crossing | row | figure | limit | status |
@@ -35,6 +38,28 @@ listed in signoff/pending.
 
 class TableError(ValueError):
     """A crossing log that the table cannot be made from."""
+
+
+def reported(text, bench, crossing):
+    """(figure, value) for a bench with no row, from the line it printed at the crossing."""
+    names = REPORTED.get(bench)
+    if not names:
+        return []
+    prefix = f"{bench} {crossing}: "
+    lines = [line for line in text.splitlines() if line.startswith(prefix)]
+    if not lines:
+        return []
+    values = {}
+    for item in lines[0][len(prefix):].split(", "):
+        name, _, value = item.partition("=")
+        values[name] = value
+    found = []
+    for name in names:
+        try:
+            found.append((name, f"{float(values[name]):.4g} LSB"))
+        except (KeyError, ValueError):
+            raise TableError(f"{bench} at {crossing}: no number for {name}") from None
+    return found
 
 
 def rows(text):
@@ -63,12 +88,16 @@ def table(folder):
         if not match:
             raise TableError(f"log name not BENCH.CROSSING.log: {log.name}")
         bench, crossing = match.groups()
-        found = rows(log.read_text(errors="replace"))
-        if not found:
+        text = log.read_text(errors="replace")
+        found = rows(text)
+        figures = reported(text, bench, crossing) if not found else []
+        if not found and not figures:
             complete = False
             lines.append(f"| {bench} | {crossing} | (none) | run failed, see its log | | failed |")
         for name, status, figure, limit in found:
             lines.append(f"| {bench} | {crossing} | {name} | {figure} | {limit} | {status} |")
+        for name, figure in figures:
+            lines.append(f"| {bench} | {crossing} | {name} (no row) | {figure} | none | reported |")
     return "\n".join(lines) + "\n", complete
 
 

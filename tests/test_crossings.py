@@ -51,3 +51,30 @@ def test_complete_folder(tmp_path):
     text, complete = crossings.table(tmp_path)
     assert complete
     assert text.count("\n") == 3
+
+
+PEDESTAL = """pedestal ss_rc_low: tracked=0..1.2, held_bend_lsb=0.18416, charge_bend_lsb=1.4312, gate_bend_lsb=0.021511, plate_pf=2.2772
+Not a sign-off.
+"""
+
+
+def test_bench_without_rows_reports_its_figures(tmp_path):
+    (tmp_path / "pedestal.ss_rc_low.log").write_text(PEDESTAL)
+    text, complete = crossings.table(tmp_path)
+    assert complete
+    assert "| pedestal | ss_rc_low | charge_bend_lsb (no row) | 1.431 LSB | none | reported |" in text
+    assert "| pedestal | ss_rc_low | held_bend_lsb (no row) | 0.1842 LSB | none | reported |" in text
+
+
+def test_bench_without_rows_at_another_crossing_fails(tmp_path):
+    # the figures line names another crossing than the log's name
+    (tmp_path / "pedestal.ff_hot_1v62.log").write_text(PEDESTAL)
+    text, complete = crossings.table(tmp_path)
+    assert not complete
+    assert "| pedestal | ff_hot_1v62 | (none) | run failed, see its log | | failed |" in text
+
+
+def test_bench_without_rows_garbled_figure_fails(tmp_path):
+    (tmp_path / "pedestal.ss_rc_low.log").write_text(PEDESTAL.replace("1.4312", "1.4.3"))
+    with pytest.raises(crossings.TableError):
+        crossings.table(tmp_path)

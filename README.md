@@ -15,49 +15,66 @@ kit's standard cells at transistor level.
 ## Block diagram
 
 ```
- vin ───────── TG (sample_switch) ──┐
- gnd_sense ─── NMOS (test_switch) ──┴─ top_p ── cdac_p ◄── dac_driver_p ◄──┐
- gnd_sense ─── TG (sample_switch) ──── top_n ── cdac_n ◄── dac_driver_n ◄──┤
-                                                                           │ DAC controls, sample
- top_p, top_n ──► strongarm ──► sr_latch ──► decision ──────────────►  sar_ctrl ──► code[9:0], eoc, raw[10:0]
- clk ──► clock_buffer ──► clk, gated comparator clock                     ▲
- vref ──► ref_decap ──► supply of both driver sets                        └── trim_weight1..5, trim_offset, test_*
+ vin ──┬──────── TG (sample_switch) ──┐
+       └ 3.1 pF reservoir             │
+ gnd_sense ───── NMOS (test_switch) ──┴─ top_p ── cdac_p ◄── dac_driver_p ◄──┐
+ gnd_sense ───── TG (sample_switch) ──── top_n ── cdac_n ◄── dac_driver_n ◄──┤
+                                                                             │ DAC controls, sample
+ top_p, top_n ──► plate_isolation ──► strongarm ──► sr_latch ──► decision ──► sar_ctrl ──► code[9:0], eoc, raw[10:0]
+ clk ──► clock_buffer ──► clk, gated comparator clock                          ▲
+ vref ──► ref_decap ──► supply of both driver sets                             └── trim_weight1..5, trim_offset, test_*
 ```
+
+plate_isolation holds the comparator's gates at gnd_sense while the plates
+sample and joins them to the plates 31 ns after the switches open, so that
+the gates' charge at the input stays out of the sampled charge. The input
+reservoir (two kit MIM units) takes part of the switch's channel charge at
+turn-off.
+
+The two capacitor arrays are drawn by `scripts/draw_cdac.py` (one
+1 x 1 um MIM unit a grid site, a ring of dummies, the four largest steps
+common-centroid, grounded metal between the top plate and the bottom-plate
+routes) and simulated extracted in every converter bench:
+
+| cdac_p | cdac_n |
+|---|---|
+| ![cdac_p](doc/cdac_p.png) | ![cdac_n](doc/cdac_n.png) |
 
 ## Results
 
 Each figure names the bench that made it and whether it comes from the
-schematic or the model. No layout is drawn yet, so no figure comes from an
-extracted layout.
+schematic, the extracted layout or the model. "Extracted arrays" means the
+transistors on the schematic with both drawn arrays extracted
+(capacitance only) in place of their schematics; the arrays are the only
+drawn part. No figure comes from the model yet.
 
 | Row | Limit | Figure | Corners | Bench | From |
 |---|---|---|---|---|---|
-| main_tt, main: untrimmed code against Vin/LSB, five DC inputs | at most 32 LSB | 20.4, 27.4, 20.1 LSB | tt, ss_cold, ff_hot | convert | schematic |
+| main_tt, main: untrimmed code against Vin/LSB, five DC inputs | at most 32 LSB | 17.3, 27.3, 17.3 LSB | tt, ss_cold, ff_hot | convert | extracted arrays |
+| dc_linearity: trimmed codes at eight inputs, end-point line | at most 2 LSB | 1.33, 1.38, 1.56 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
+| test_weights: worst of W1 to W4 against the extracted array | at most 1 LSB | 0.16, 0.27, 0.28 LSB | tt, ss_cold, ff_hot | weights | extracted arrays |
+| test_weights_mismatch (project's row): every fixed-seed sample | at most 1 LSB | MISMATCH_FIGURE | tt, 4 samples | weights | extracted arrays |
+| range_top, range_bottom (project's rows): trimmed codes at 1.2 V and 0 V | at most 1022; at least 1 | 997, 971, 1020; 5, 4, 5 | tt, ss_cold, ff_hot | dc | extracted arrays |
+| gain, offset, residual_offset (reported) | none | gain -3.05, -5.59, -0.95 %; offset 18.25, 19.25, 16.75 LSB; residual 5, 4, 5 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
+| threshold_spread (project's row): comparator threshold on the floating plates, 0.2 to 0.7 V | at most 0.35 mV | 0.069, 0.056, 0.328 mV | tt, ss_cold, ff_hot | threshold | extracted arrays |
 | comparator_resolve: 0.6 mV of either sign | at most 10 ns | 5.5, 4.8, 8.0 ns at 0.15, 0.4, 0.7 V | ss_cold | comparator | schematic |
-| comparator_offset: sigma of 30 fixed-seed samples at 0.4 V | at most 6 mV | 4.18, 4.06, 4.81 mV | tt, ss_cold, ff_hot | comparator_offset | schematic |
-| comparator_noise (project's row): input-referred, a .noise estimate | at most 250 uV rms | 168, 119, 228 uV | tt, ss_cold, ff_hot (row at ff_hot) | comparator_noise | schematic, estimate |
-| analog_power: supply and reference at 1 MS/s | at most 150 uW | 14.5 uW (10.6 supply, 3.8 reference) | tt | power | schematic |
-| test_weights: worst of W1 to W4 against the array | at most 1 LSB | 0.094, 0.126, 0.327 LSB | tt, ss_cold, ff_hot | weights | schematic |
-| dc_linearity: trimmed codes at eight inputs, end-point line | at most 2 LSB | 2.55, 1.475, 2.725 LSB: not met, listed in signoff/pending | tt, ss_cold, ff_hot | dc | schematic |
-| range_top (project's row): trimmed code at 1.2 V | at most 1022 | 995, 987, 1007 | tt, ss_cold, ff_hot | dc | schematic |
-| gain, offset, residual_offset | reported | gain -2.93, -3.61, -2.05 %; offset 6.75, 7.25, 3.75 LSB; residual -0.25, 1.25, 0.25 LSB | tt, ss_cold, ff_hot | dc | schematic |
-| switch_resistance (project's row) | at most 2.5 kohm | 2.36 kohm | ss_cold | sample_switch | schematic |
-| switch_droop, switch_droop_p_plate (project's rows): 700 ns hold | at most 0.25 LSB | 0.18, 0.18 LSB | ff_hot | sample_switch | schematic |
-| dac_settling, fine_half_step (project's rows) | at most 1 of budget; 0.45 to 0.55 unit | 0.0005 of budget; 0.489 to 0.493 unit | tt, ss_cold, ff_hot | dac_settle | schematic |
+| comparator_offset: sigma of 30 fixed-seed samples | at most 6 mV | 4.18 mV | tt | comparator_offset | schematic |
+| comparator_noise (project's row): input-referred, a .noise estimate | at most 250 uV rms | 228 uV | ff_hot | comparator_noise | schematic, estimate |
+| analog_power: supply and reference at 1 MS/s | at most 150 uW | 23.9 uW (12.8 supply, 11.1 reference) | tt | power | extracted arrays |
+| switch_resistance (project's row) | at most 2.5 kohm | 2.35 kohm | ss_cold | sample_switch | schematic |
+| switch_droop, switch_droop_p_plate (project's rows): 700 ns hold | at most 0.25 LSB | 0.156, 0.179 LSB | ff_hot | sample_switch | schematic |
+| dac_settling, fine_half_step (project's rows) | at most 1 of budget; 0.45 to 0.55 unit | 0.0003 of budget; 0.511 to 0.520 unit | tt, ss_cold, ff_hot | dac_settle | extracted arrays |
+| array_weights (cdac sign-off): W1 to W4 of the drawn arrays against their unit counts | at most 1 % | 0.14 % | one netlist | arrays | extracted layout |
 | logic_failures, logic_unknowns: the controller in Icarus against the model's vectors | 0 | 0, 0 | none (logic) | logic | RTL |
 | dnl, missing_codes, sndr, model_agreement | see the limits | not built | | model | model |
 | logic_power, setup_slack, hold_slack, route_violations | see the limits | not built | | flow | |
 
-The figures come from the sign-off run of `make check` on a clean clone
-(`signoff run signoff/adc.toml`, verdict SIGNOFF OPEN, 31 minutes on eight
-cores), all on the schematic. That run takes the offset's 30 samples at tt
-only; the ss_cold and ff_hot offset figures come from single-bench runs
-(`signoff sim ... comparator_offset --corner C`).
+FIGURES_SOURCE
 
 Not built yet, and listed in `signoff/pending`: the behavioural model and its
 rows (dnl, missing codes, SNDR, model agreement), the controller's OpenROAD
-flow (logic power, slack, routing), the drawn and extracted array, and the
-datasheet.
+flow (logic power, slack, routing), and the datasheet. One crossing outside
+the CI corners misses a row and is listed there too (see `doc/crossings.md`).
 
 ## Set-up and use
 
@@ -69,13 +86,19 @@ make check    # pytest, then signoff run on each configuration, then signoff/pen
 ```
 
 `make trim CORNER=tt` runs the test mode on the transistors and writes the
-weight table and offset code to `build/trim/`. `.ci/run` calls `make check`.
+weight table and offset code to `build/trim/`. `make crossings` runs each
+block's shortest bench, and the convert bench, at the crossings of the
+specification's ranges (outside CI) and writes `doc/crossings.md`.
+`make images` redraws the arrays' pictures. `.ci/run` calls `make check`;
+CI_TIME
 
-Tools: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with pip,
-the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool,
-which is required. The last line of `signoff run` is the verdict; only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in `signoff/pending`.
+Tools: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, netgen and
+KLayout (the arrays' DRC, LVS and extraction), Python 3 with pip (gdstk,
+numpy and pytest come from `requirements.txt`), the SKY130 kit under
+`PDK_ROOT`, and `signoff`, the project's sign-off tool, which is required.
+The last line of `signoff run` is the verdict; only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
 
 ## Layout of the project
 
@@ -85,6 +108,8 @@ stands in `signoff/pending`.
 | rtl/ | the controller `sar_ctrl.sv` |
 | benches/ | ngspice decks, one a bench, and the d_cosim wrapper |
 | radix_sar/ | code arithmetic, weight extraction and trim, measurements, bench drivers |
+| scripts/ | the arrays' netlist writer, drawing script (GDS to `build/layout/`, never committed) and pictures, the crossings table |
 | tests/ | pytest cases, test inputs in cases/, planted faults in faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | the configurations (`adc.toml`, `cdac.toml`), the locked limits and the pending list |
+| crossings/ | the crossing corners, kept outside signoff/ so that CI does not run them |
+| doc/ | design review table, design notes, crossings table, the arrays' pictures |

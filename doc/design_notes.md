@@ -133,10 +133,17 @@ pedestal bench (not the design), charge bend at tt, ff_hot and ss_cold:
 | the PMOS gate slowed (30 or 100 kohm), so the NMOS opens first | 1.66 to 2.10 | 2.24 to 2.87 | 0.51 to 0.72 |
 
 Slower edges did not send the channel charge to the input side, and
-skewing the two gates made it worse. An input-side capacitor takes off
-about a fifth whatever its size; it is not in the design, since the gain is
-too small for the area of 3 pF of MIM and the input's charge kick that it
-would add.
+skewing the two gates made it worse. A capacitor on the input side takes
+off about a fifth whatever its size, so sar_core now has one of 3.1 pF (two
+kit MIM units of 28 x 28 um) between vin and vss: the bend is 1.33, 0.37 and
+1.54 LSB (pedestal bench, extracted arrays), and the dc bench's end-point
+figure fell from 1.59, 1.93 and 2.48 LSB to 1.33, 1.38 and 1.56 LSB (tt,
+ss_cold, ff_hot; dc bench, extracted arrays, trim and dc runs side by side).
+The reservoir also takes the plate's charge kick when the switch closes, so
+the input pin moves less; its time constant with the 1 kohm source is 6 ns
+against 219 ns of tracking. The untrimmed converter now reads 17.3, 27.3 and
+17.3 LSB off (convert bench), since the input it is compared with no longer
+sags under the kick.
 
 ## DAC arrays, drivers and reference
 
@@ -292,15 +299,24 @@ swept over nominal Ct from 960 to 1040 units, the worst weight came back
 eight. With nominal Ct at 989 units the unequal-weights test missed its
 bounds at one of its two cases (W1 1.1 unit off against 0.6, W3 0.26 against
 0.25); at the 992 units that the design now has, both cases pass, by the
-luck of where the residues fall. This is open: the model's dnl row, once built,
-will show what it costs, and the extraction has to average the lower
-weights' errors out, not pass them up.
+luck of where the residues fall. The same noise-free model over six seeds
+of 0.41 % unit mismatch and Ct of 960, 992 and 1030 units gave at most
+0.25 LSB of DNL and no missing code, even where W1 was 1.1 units from its
+capacitance, because a forced step is measured through the same lower
+weights that later convert beside it. What the climb puts at stake is the
+test_weights row (within 1 LSB of the capacitance), so test_weights also
+runs with four fixed-seed mismatch samples at tt as the project's row
+test_weights_mismatch. The model's dnl row, once built, judges DNL.
 
 ## Linearity after trim
 
 The dc_linearity row (trimmed codes at eight inputs within 2 LSB of the line
-through the end codes) is not met. The codes sit low in the middle of the
-range at every corner, a bow of about 2.5 LSB. Three attempts are recorded.
+through the end codes) was first missed: the codes sat low in the middle of
+the range at every corner, a bow of about 2.5 LSB. It is met now (1.33, 1.38
+and 1.56 LSB at tt, ss_cold and ff_hot; dc bench, extracted arrays), after
+the comparator's gates were held apart while sampling, the DAC drivers were
+made stronger against the kick, and the input reservoir was added (see
+Sampling switch and Comparator). The first three attempts:
 
 1. **Input switch sized against its bend.** The first switch (12 um PMOS)
    gave 2.7 LSB at tt (dc bench, schematic, first comparator). The same run
@@ -321,7 +337,7 @@ range at every corner, a bow of about 2.5 LSB. Three attempts are recorded.
    2.725 and 1.475 LSB, and 995, 1007 and 987 at 1.2 V. The benches now trim
    with four codes.
 
-The row stays in signoff/pending with its best figure, 2.725 LSB.
+The row then stood in signoff/pending with its best figure, 2.725 LSB.
 
 **Where the bow comes from.** The dc bench's nine conversions at tt were run
 again from its own trim on changed copies of the netlist (scratch runs, not
@@ -345,7 +361,7 @@ Both the input switch's charge and the comparator's gates, whose charge
 at the sampled voltage stays on the P plate, bend the codes; with both made
 ideal the rest of the converter is within 0.53 LSB. Either alone leaves
 about 2 LSB, and differences under about 0.5 LSB are within the spread of
-eight rounded codes. The next attempt has to take the comparator's gate
+eight rounded codes. The next attempt had to take the comparator's gate
 charge out of the sampled charge (for example by holding the gates apart from
 the plate while it samples) and cancel the NMOS channel charge as well as the
 PMOS's.
@@ -360,6 +376,13 @@ the comparator before its pair and caps were enlarged, run beside it
 (109 s with them), and an earlier machine took 48 s. A dc bench at one
 corner (three trim runs, 21 test-mode conversions, then nine conversions)
 takes about 18 minutes when eight simulations share the cores.
+
+With the drawn arrays the convert bench takes 50 to 75 s a corner with
+three corners side by side on a quiet machine. The trim's weight runs, one
+for each dither code, and the dc runs, one for each sub-LSB offset, now run
+side by side as separate decks: a dc bench at one corner took 5 min 21 s
+alone and 7 min with the other two corners beside it (12 simulations), where
+the single long deck took 16.5 min.
 
 ## Benches and scripts
 
@@ -386,3 +409,15 @@ averaged. Rerun the same way, the mean codes were 4.50, 144.00, 283.50,
 422.50, 570.00, 711.25, 851.75 and 992.75 at 0.1 ns, and the end-point figure
 moved from 2.675 to 2.744 LSB, 0.07 LSB. The 0.1 ns run took about four times
 the CPU time (3057 s against 768 s for the single-code bench).
+
+## Crossings
+
+`make crossings` runs each block's shortest bench at four crossings of the
+specification's ranges and writes doc/crossings.md. Two rows miss there,
+both at ff, 1.62 V and 125 C with low resistors and capacitors, and both
+are listed in signoff/pending as not mended yet: the P plate held by its
+switches drifts 0.259 LSB in 700 ns (0.179 at ff_hot, where the supply is
+1.98 V), and the comparator's threshold on the floating plates spreads
+0.370 mV (0.328 mV at ff_hot). An earlier run, before the input isolation,
+missed switch_droop at the same crossing with 0.270 LSB; it is 0.231 LSB now.
+
