@@ -104,6 +104,10 @@ xcore vin gnd_sense vref clk_pad clk decision
 + vdd vss sar_core
 
 .csparam supply_v={vdd}
+* the common modes that this run takes, by index; the threshold bench runs
+* each common mode as its own deck, side by side
+.csparam first_cm=0
+.csparam last_cm=5
 .options reltol=1e-4
 
 .control
@@ -135,11 +139,13 @@ let end_offset = 0
 let previous_high = 0
 
 * the threshold is the plate difference just before decision 10 at which that
-* decision flips. seven halvings of +/-2 mv around the nominal end point, and
-* the plates are read at each trial, so the steps need not be exact. decision
-* 9 must have the sign under test at the last trial
-let index = 0
-while index < count
+* decision flips. seven halvings of +/-2 mv around the nominal end point (31 uv
+* at the end), and the plates are read at each trial, so the steps need not
+* be exact (they end up to about 1 mv off the trial at ff_hot, so a +/-1 mv
+* bracket missed). decision 9 must have the sign under test at the last trial, and a
+* search that ends at an edge of its bracket counts as a bracket error
+let index = first_cm
+while index le last_cm
   foreach group dp1 dp2 dp3 dp4 dp5 dp6 up1 up2 up3 up4 up5 up6
     let level = {$group}_path[index]
     alterparam {$group}_on = $&level
@@ -182,26 +188,15 @@ while index < count
     end
     let thresholds[2 * index + 1 - $sign] = (0.5 * (low + high) + end_offset) * 1e3
   end
+  let cm_mv = 1000 * common_modes[index]
+  let high_mv = thresholds[2 * index]
+  let low_mv = thresholds[2 * index + 1]
+  echo "threshold at $&cm_mv mV: after high $&high_mv mV, after low $&low_mv mV"
   let index = index + 1
 end
 
-* after high decisions, then after low ones
-let threshold_cm200_high_mv = thresholds[0]
-let threshold_cm200_low_mv = thresholds[1]
-let threshold_cm300_high_mv = thresholds[2]
-let threshold_cm300_low_mv = thresholds[3]
-let threshold_cm400_high_mv = thresholds[4]
-let threshold_cm400_low_mv = thresholds[5]
-let threshold_cm500_high_mv = thresholds[6]
-let threshold_cm500_low_mv = thresholds[7]
-let threshold_cm600_high_mv = thresholds[8]
-let threshold_cm600_low_mv = thresholds[9]
-let threshold_cm700_high_mv = thresholds[10]
-let threshold_cm700_low_mv = thresholds[11]
-print threshold_cm200_high_mv threshold_cm200_low_mv threshold_cm300_high_mv threshold_cm300_low_mv
-print threshold_cm400_high_mv threshold_cm400_low_mv threshold_cm500_high_mv threshold_cm500_low_mv
-print threshold_cm600_high_mv threshold_cm600_low_mv threshold_cm700_high_mv threshold_cm700_low_mv
-let threshold_spread_mv = vecmax(thresholds) - vecmin(thresholds)
+* after high decisions, then after low ones, over this run's common modes
+let threshold_spread_mv = vecmax(thresholds[2 * first_cm, 2 * last_cm + 1]) - vecmin(thresholds[2 * first_cm, 2 * last_cm + 1])
 print threshold_spread_mv path_errors bracket_errors
 .endc
 .end

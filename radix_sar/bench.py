@@ -3,6 +3,7 @@
     python3 -m radix_sar.bench convert   after benches/convert.sp, in its run folder
     python3 -m radix_sar.bench weights   test-mode trim, weights against the array
     python3 -m radix_sar.bench dc        trim, then eight dc inputs
+    python3 -m radix_sar.bench threshold benches/threshold.sp, one deck a common mode
 
 Each transistor run is one ngspice deck built around benches/include/converter.spi,
 with the controller in Icarus; its conversions come back as records. The
@@ -12,7 +13,9 @@ with a conversion whose result is not used, so that every conversion that
 counts follows another one, as in a long run.
 """
 
+import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,6 +30,9 @@ from .measure import (FULL_SCALE_CODES, MeasureError, array_groups, capacitance_
 
 ROOT = Path(__file__).resolve().parents[1]
 CONVERTER = ROOT / "benches" / "include" / "converter.spi"
+THRESHOLD = ROOT / "benches" / "threshold.sp"
+THRESHOLD_COMMON_MODES = 6
+THRESHOLD_LINE = re.compile(r"^threshold at (\S+) mV: after high (\S+) mV, after low (\S+) mV$")
 COSIM = ROOT / "build" / "sar_ctrl_cosim.vvp"
 CONVERT_LEVELS = 5
 DC_LEVELS = (0.0, 0.17, 0.34, 0.51, 0.69, 0.86, 1.03, 1.2)
@@ -280,7 +286,77 @@ def convert_post():
     figure("error_lsb", untrimmed_error(codes, levels, vref))
 
 
-BENCHES = {"convert": convert_post, "weights": weights_bench, "dc": dc_bench}
+def threshold_points(text):
+    """(common mode in mV, threshold after high, after low) for each line a threshold run printed."""
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("threshold at "):
+            continue
+        match = THRESHOLD_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"threshold line not understood: {line.strip()[:80]!r}")
+        try:
+            values = tuple(float(value) for value in match.groups())
+        except ValueError:
+            raise BenchError(f"threshold line not understood: {line.strip()[:80]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"threshold line holds no number: {line.strip()[:80]!r}")
+        points.append(values)
+    return points
+
+
+def threshold_bench():
+    """benches/threshold.sp split into one deck a common mode, run side by side."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    title, _, body = THRESHOLD.read_text().replace("$ROOT", str(ROOT)).partition("\n")
+    for line in (".csparam first_cm=0", ".csparam last_cm=5"):
+        if body.count(line + "\n") != 1:
+            raise BenchError(f"{THRESHOLD.name} must hold the line {line!r} once")
+
+    def run(index):
+        deck = folder / f"threshold_cm{index}.sp"
+        deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n"
+                        + body.replace(".csparam first_cm=0\n", f".csparam first_cm={index}\n")
+                              .replace(".csparam last_cm=5\n", f".csparam last_cm={index}\n"))
+        log = folder / f"threshold_cm{index}.log"
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                    stdout=output, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or "\nError" in text or "FATAL" in text:
+            raise BenchError(f"{deck.name} failed (exit {result.returncode}); see {log}")
+        points = threshold_points(text)
+        if len(points) != 1:
+            raise BenchError(f"{deck.name} printed {len(points)} thresholds, expected 1; see {log}")
+        return points[0], probe(text, "path_errors"), probe(text, "bracket_errors")
+
+    with ThreadPoolExecutor(max_workers=THRESHOLD_COMMON_MODES) as pool:
+        results = list(pool.map(run, range(THRESHOLD_COMMON_MODES)))
+    path_errors = sum(result[1] for result in results)
+    bracket_errors = sum(result[2] for result in results)
+    figure("path_errors", path_errors)
+    figure("bracket_errors", bracket_errors)
+    if path_errors or bracket_errors:
+        raise BenchError("a search missed its path or its bracket, so no threshold is measured")
+    points = [result[0] for result in results]
+    for common_mode, high, low in points:
+        figure(f"threshold_cm{common_mode:.0f}_high_mv", high)
+        figure(f"threshold_cm{common_mode:.0f}_low_mv", low)
+    figure("threshold_spread_mv", threshold_spread(points))
+
+
+def threshold_spread(points):
+    """Largest minus smallest threshold, after either sign, over every common mode."""
+    if not points:
+        raise BenchError("no thresholds")
+    values = [value for _, high, low in points for value in (high, low)]
+    return max(values) - min(values)
+
+
+BENCHES = {"convert": convert_post, "weights": weights_bench, "dc": dc_bench,
+           "threshold": threshold_bench}
 
 
 def main(argv):

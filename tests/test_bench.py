@@ -1,7 +1,8 @@
 import pytest
 
 from radix_sar.bench import (STEP_NS, STEP_VARIABLE, TRIM_DITHERS, DITHER_VARIABLE, BenchError,
-                              dithers, level_codes, probe, step_ns)
+                              dithers, level_codes, probe, step_ns, threshold_points,
+                              threshold_spread)
 
 
 def test_dithers_default_and_set(monkeypatch):
@@ -59,3 +60,35 @@ def test_level_codes_put_each_levels_offsets_together():
 def test_level_codes_short_or_missing_run(runs_codes):
     with pytest.raises(BenchError):
         level_codes(runs_codes, 3)
+
+
+THRESHOLD_LOG = """Note: Simulation executed from .control section
+threshold at 200 mV: after high 0.20092 mV, after low 0.16348 mV
+threshold_spread_mv = 3.744000e-02
+threshold at 700 mV: after high 0.34942 mV, after low -0.30583 mV
+"""
+
+
+def test_threshold_points_known_answer():
+    points = threshold_points(THRESHOLD_LOG)
+    assert points == [(200.0, 0.20092, 0.16348), (700.0, 0.34942, -0.30583)]
+    # the spread runs from the lowest to the highest, whichever sign and order
+    assert threshold_spread(points) == pytest.approx(0.65525)
+    assert threshold_spread(list(reversed(points))) == pytest.approx(0.65525)
+    assert threshold_spread([(400.0, -0.1, 0.3)]) == pytest.approx(0.4)
+    assert threshold_spread([(400.0, 0.3, -0.1)]) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("line", ["threshold at 200 mV: after high 0.2 mV",
+                                  "threshold at 200 mV: after high 0.2.1 mV, after low 0.1 mV",
+                                  "threshold at 200 mV: after high nan mV, after low 0.1 mV",
+                                  "threshold at 200 mV: after high 0.2 mV, after low 0.1 mV extra"])
+def test_threshold_line_garbled(line):
+    with pytest.raises(BenchError):
+        threshold_points(line + "\n")
+
+
+def test_threshold_spread_of_nothing_fails():
+    assert threshold_points("no thresholds here\n") == []
+    with pytest.raises(BenchError):
+        threshold_spread([])
