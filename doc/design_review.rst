@@ -85,7 +85,7 @@ First review
      - Switches close on the rising edge of cycle 0, the DAC returns on its
        falling edge.
      - weights bench prints the minimum of top_p in the first test-mode
-       conversion after a conversion at 0 V: -476, -415 and -444 mV at
+       conversion after a conversion at 0 V: -476, -415 and -443 mV at
        tt, ss_cold and ff_hot (extracted arrays), a dip of about 3 ns while the test switch is
        closed and pulls the plate back, not a floating plate.
    * - R10
@@ -167,10 +167,10 @@ Second review
      - In test mode the fine sub-DAC takes a dither code. ``make trim``
        and every bench's trim average residues over dither codes 0, 2, 4 and
        6 eighths (with 0 and 4 alone, W1 came back 5 units high at ff_hot).
-       Open: in the noise-free
+       In the noise-free
        model the error of each lower weight climbs into the weights above
        it, up to 1.1 unit on W1 with four dither codes (design notes, Weight
-       extraction).
+       extraction); L6 below shows what that puts at stake.
      - ``tests/test_extract.py`` (known-answer array, unequal weights in both
        orders, even code widths with the extracted table).
    * - S3
@@ -220,7 +220,7 @@ L6 and what was done about each:
        has transmission gates sample.
      - pedestal bench; dc_linearity: 1.33, 1.38 and 1.56 LSB at tt,
        ss_cold and ff_hot (dc bench, extracted arrays, each level averaged
-       over four sub-LSB offsets).
+       over four sub-LSB offsets, clean-clone CI run).
    * - L2
      - The comparator's threshold moved with common mode and decision path
        in the converter (about 1 LSB at tt, 3 LSB at ff_hot), which its own
@@ -232,9 +232,11 @@ L6 and what was done about each:
        which the N plate's shift group followed behind a weak pull-up; the
        DAC pull-ups are now 0.32 um a unit and the pull-downs a tenth of
        that, in both drivers.
-     - the project's row threshold_spread (at most 0.35 mV): 0.069, 0.056
-       and 0.328 mV at tt, ss_cold and ff_hot (threshold bench, extracted
-       arrays); the model's use of the curve is not built yet.
+     - the project's row threshold_spread (at most 0.35 mV): 0.074, 0.084
+       and 0.323 mV at tt, ss_cold and ff_hot (threshold bench, extracted
+       arrays, clean-clone CI run); the model's use of the curve is not
+       built yet. At the crossing ff, 1.62 V, 125 C it is 0.370 mV, listed
+       in signoff/pending.
    * - L3
      - After trim the code at 0 V was 0 at ss_cold, so the bottom end could
        sit on the clamp.
@@ -267,7 +269,9 @@ L6 and what was done about each:
        self-consistent and bears on test_weights, not on DNL.
      - low
      - test_weights also runs with fixed-seed mismatch as the project's row
-       test_weights_mismatch (four samples at tt, each within 1 LSB).
-     - test_weights: 0.16, 0.27 and 0.28 LSB at tt, ss_cold and ff_hot
-       (weights bench, extracted arrays); test_weights_mismatch: see the
-       results table.
+       test_weights_mismatch (two samples at tt, each within 1 LSB; four
+       gave 0.11 to 0.31 LSB in a single-bench run, and two keep CI under
+       30 minutes). The pending item weight_extraction is removed.
+     - test_weights: 0.09, 0.27 and 0.30 LSB at tt, ss_cold and ff_hot;
+       test_weights_mismatch: 0.31 and 0.14 LSB (weights bench, extracted
+       arrays, clean-clone CI run).

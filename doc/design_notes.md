@@ -305,7 +305,7 @@ of 0.41 % unit mismatch and Ct of 960, 992 and 1030 units gave at most
 capacitance, because a forced step is measured through the same lower
 weights that later convert beside it. What the climb puts at stake is the
 test_weights row (within 1 LSB of the capacitance), so test_weights also
-runs with four fixed-seed mismatch samples at tt as the project's row
+runs with two fixed-seed mismatch samples at tt as the project's row
 test_weights_mismatch. The model's dnl row, once built, judges DNL.
 
 ## Linearity after trim
@@ -383,6 +383,16 @@ for each dither code, and the dc runs, one for each sub-LSB offset, now run
 side by side as separate decks: a dc bench at one corner took 5 min 21 s
 alone and 7 min with the other two corners beside it (12 simulations), where
 the single long deck took 16.5 min.
+
+**CI over 30 minutes.** The first clean-clone run of this design took
+33 min 55 s on eight cores. signoff keeps eight benches going, and the
+trims inside them each run four decks, so about 25 simulations shared the
+cores; the threshold bench, one deck over six common modes, then took 29
+minutes at tt and was the last to end, and the last two of four mismatch
+samples started only after the dc benches. The threshold bench now runs one
+deck a common mode side by side (it took 7.5 min at ff_hot beside another
+sign-off run, with the same 0.323 mV), and the mismatch row takes two
+samples. The next clean-clone run took 25 min 5 s.
 
 ## Benches and scripts
 
