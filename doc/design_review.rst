@@ -177,9 +177,9 @@ Second review
      - At the low-capacitance corner 1.2 V read above code 1023 and was
        clamped.
      - medium
-     - Fewer fixed units on each side (now Fp 82, Fn 10 with the shift at
+     - Fewer fixed units on each side (now Fp 78, Fn 6 with the shift at
        502 units, after the extracted arrays added their wiring to the top
-       plates), so 1.2 V stays below code 1023 at the low-capacitance
+       plates and sar_core an estimate for the routes outside them), so 1.2 V stays below code 1023 at the low-capacitance
        corner. The dc bench's end inputs are 0 and 1.2 V.
      - the project's row range_top (dc.top_code at most 1022 at every
        corner): 997, 971 and 1020 at tt, ss_cold and ff_hot

@@ -10,8 +10,8 @@ SHIFT_UNITS = 502
 # shift, which centres its error band: the gain must sit near -2 % so that
 # 1.2 V stays below code 1023 at the low-capacitance corner
 BALANCED_TRIM = mid_scale(NOMINAL_UNITS) - SHIFT_UNITS
-FIXED_P_UNITS = 82
-FIXED_N_UNITS = 10
+FIXED_P_UNITS = 78
+FIXED_N_UNITS = 6
 BRIDGE_UNITS = 1
 FINE_UNITS = (1, 2, 4)
 

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 // W6 to W10 are the untrimmed weights in 1/8 unit. They are the extracted
-// arrays' weights rounded to eighths: 96.03, 56.07, 31.94, 16.05 and 8.14
+// arrays' weights rounded to eighths: 96.00, 56.05, 32.01, 16.05 and 8.09
 // (w6_eighths to w10_eighths of the arrays bench, signoff run
-// signoff/cdac.toml, extracted layout, fixed groups 82 and 10 units).
+// signoff/cdac.toml, extracted layout, fixed groups 78 and 6 units).
 module sar_ctrl #(
     parameter logic [11:0] W6 = 12'd96,
     parameter logic [11:0] W7 = 12'd56,

@@ -25,6 +25,15 @@ xswin vin top_p sp_on sp_b vdd vss sample_switch
 xswtest gnd_sense top_p st_on vdd vss test_switch
 xswref gnd_sense top_n sn_on sn_b vdd vss sample_switch
 
+* routes outside the drawn arrays, an estimate until the top level is drawn:
+* about 100 um of met4 at about 0.1 ff/um from each array's top-plate port to
+* its switches and isolation device, and 50 um on to the comparator. the
+* arrays' own wiring comes from their extracted layout
+cwire_p top_p vss 10f
+cwire_n top_n vss 10f
+cwire_cp cmp_p vss 5f
+cwire_cn cmp_n vss 5f
+
 * p array and drivers
 xdp1 dp1 vss vss vdd vdd dp1_b sky130_fd_sc_hd__inv_2
 xdp2 dp2 vss vss vdd vdd dp2_b sky130_fd_sc_hd__inv_2

@@ -179,6 +179,16 @@ smaller (502), which raises the untrimmed offset so that the error band is
 centred: 16.2, 24.6 and 15.6 LSB (tt, ss_cold, ff_hot; convert bench,
 extracted arrays). The balanced trim code is now 51 of 0 to 63.
 
+**Routes outside the arrays.** sar_core now carries an estimate for the
+routes that the arrays' extraction does not cover: 10 fF on each top plate
+(about 100 um of met4 to the switches and the isolation device) and 5 fF on
+each comparator input. Those 10 fF raise the gain by about 0.35 %, which
+would have put the trimmed code at 1.2 V over 1022 at ff_hot, so the fixed
+groups are 4 units smaller (78 and 6). The P array is then drawn on a
+25 x 37 grid instead of 27 x 35. The untrimmed converter reads 16.3, 30.3
+and 17.3 LSB off, and the dc bench gives 1.41, 1.18 and 1.63 LSB, with
+988, 975 and 1015 at 1.2 V (tt, ss_cold, ff_hot; extracted arrays).
+
 **Drivers on the reference.** The pull-ups that connect a group to vref are
 LVT PMOS with their n-well on vref, so a group at vref has no forward-biased
 junction when vdd and vref settle at different times.
@@ -287,6 +297,23 @@ tt, ss_cold and ff_hot (threshold bench, schematic arrays, nine halvings of
 droops 7.7, 6.2 and 10.5 mV instead of 2.7, 2.2 and 3.0 mV. Near the
 threshold at ff_hot the decisions were not monotonic between 0.063 and
 0.143 mV, so each ff_hot figure carries about 40 uV of numerical spread.
+
+**The threshold at ff_hot is not held.** With the isolation, the reservoir
+and the extracted arrays the spread was 0.074, 0.084 and 0.323 mV (tt,
+ss_cold, ff_hot; clean-clone CI run), a thin margin at ff_hot. The route
+estimates moved it to 0.485 mV at ff_hot, with the threshold after either
+sign at 0.7 V of common mode highest. Each change alone missed too: the
+redrawn arrays without the route loads gave 0.430 mV, the route loads on the
+former arrays 0.468 mV. Scratch copies of the design with the route loads
+(threshold bench at ff_hot, not the design): twice the reference decoupling
+0.796 mV, drivers twice as wide 0.763 mV, and 56 fF more on the N plate, the
+difference of the two arrays' wiring, from -0.211 to +0.111 mV at five
+common modes, but its search at 0.2 V ended on the edge of its +/-2 mV
+bracket. The figure jumps by 0.3 mV or more with changes that should move
+it little, which the 40 uV of numerical spread does not explain; the
+comparator's decision near its threshold at ff and 0.7 V of common mode has
+to be understood before another mend. The row stands in signoff/pending
+with its figure, 0.485 mV.
 
 ## Weight extraction
 
