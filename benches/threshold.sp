@@ -80,7 +80,7 @@ rup8 up8_src up8 50
 rup9 up9_src up9 50
 rup10 up10_src up10 50
 
-* shift and the balanced offset code 40
+* shift and an offset code of 40
 vshift shift_src 0 {vdd}
 rshift shift_src shift 50
 vtrim_low trim_low 0 0
@@ -139,7 +139,7 @@ let end_offset = 0
 let previous_high = 0
 
 * the threshold is the plate difference just before decision 10 at which that
-* decision flips. seven halvings of +/-2 mv around the nominal end point (31 uv
+* decision flips. six halvings of +/-2 mv around the nominal end point (62 uv
 * at the end), and the plates are read at each trial, so the steps need not
 * be exact (they end up to about 1 mv off the trial at ff_hot, so a +/-1 mv
 * bracket missed). decision 9 must have the sign under test at the last trial, and a
@@ -158,7 +158,7 @@ while index le last_cm
     let low = -2m
     let high = 2m
     let step = 0
-    while step < 7
+    while step < 6
       let middle = 0.5 * (low + high)
       alterparam trial = $&middle
       reset
@@ -174,7 +174,7 @@ while index le last_cm
       else
         let low = middle
       end
-      if step eq 6
+      if step eq 5
         let previous_high = previous_decision gt half
         if previous_high ne $sign
           let path_errors = path_errors + 1

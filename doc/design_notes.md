@@ -173,7 +173,7 @@ code at 1.2 V would pass 1023 there. The wiring does not follow the MIM
 corner, so the gain now spreads by about 3 % between ss_cold (high
 capacitance) and ff_hot. Fixed groups of 82 and 10, 76 and 6, and 70 and 1
 units were tried at ss_cold: 30.6, 36.6 and 40.6 LSB, each lower P group
-lowering the gain further. The fixed groups are 82 and 10 units, which puts
+lowering the gain further. The fixed groups were then 82 and 10 units, which put
 the slope at ff_hot 1.3 % under the ideal, and the shift is 11 units
 smaller (502), which raises the untrimmed offset so that the error band is
 centred: 16.2, 24.6 and 15.6 LSB (tt, ss_cold, ff_hot; convert bench,
