@@ -60,10 +60,15 @@ crossings: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the trim, dc and threshold benches each run four to six simulations side
+# by side, so signoff keeps four benches going, not one a core: with one a
+# core about 25 simulations shared the eight cores and each ran at half speed
+SIGNOFF_JOBS ?= 4
+
 signoff: build
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
 
 pending:

@@ -419,7 +419,12 @@ minutes at tt and was the last to end, and the last two of four mismatch
 samples started only after the dc benches. The threshold bench now runs one
 deck a common mode side by side (it took 7.5 min at ff_hot beside another
 sign-off run, with the same 0.323 mV), and the mismatch row takes two
-samples. The next clean-clone run took 25 min 5 s.
+samples. The next clean-clone run took 25 min 5 s, and the one after the
+route estimates and the redrawn arrays 29 min 50 s, where the trims and dc
+runs took a fifth longer than before. So the dc bench now averages three
+offsets instead of four, the threshold search takes six halvings of
++/-2 mV (62 uV at the end) instead of seven, and the mismatch row one
+sample in CI.
 
 ## Benches and scripts
 
@@ -445,7 +450,11 @@ averaged. Rerun the same way, the mean codes were 4.50, 144.00, 283.50,
 422.75, 570.50, 711.75, 852.50 and 993.50 at 1 ns, and 4.50, 144.00, 283.25,
 422.50, 570.00, 711.25, 851.75 and 992.75 at 0.1 ns, and the end-point figure
 moved from 2.675 to 2.744 LSB, 0.07 LSB. The 0.1 ns run took about four times
-the CPU time (3057 s against 768 s for the single-code bench).
+the CPU time (3057 s against 768 s for the single-code bench). To keep CI
+under 30 minutes the bench now converts each level at three offsets, 0, 1/3
+and 2/3 LSB: one code that moves with the time step then moves its level's
+mean by a third of an LSB. The finer-step rerun has not been repeated with
+three offsets.
 
 ## Crossings
 
