@@ -272,9 +272,9 @@ L6 and what was done about each:
        self-consistent and bears on test_weights, not on DNL.
      - low
      - test_weights also runs with fixed-seed mismatch as the project's row
-       test_weights_mismatch (one fixed-seed sample at tt in CI, within
-       1 LSB; four gave 0.11 to 0.31 LSB in a single-bench run, and one
-       keeps CI under 30 minutes). The pending item weight_extraction is
+       test_weights_mismatch (two fixed-seed samples at tt, each within
+       1 LSB; four gave 0.11 to 0.31 LSB in a single-bench run, and two
+       keep CI under 30 minutes). The pending item weight_extraction is
        removed.
      - test_weights: 0.09, 0.27 and 0.30 LSB at tt, ss_cold and ff_hot;
        test_weights_mismatch: 0.31 and 0.14 LSB (weights bench, extracted

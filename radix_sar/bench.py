@@ -38,9 +38,10 @@ CONVERT_LEVELS = 5
 DC_LEVELS = (0.0, 0.17, 0.34, 0.51, 0.69, 0.86, 1.03, 1.2)
 # each level is converted at these offsets of the input, in LSB, and its
 # codes averaged: a single code moved by one with a tenfold finer time step,
-# and the end-point figure of single codes by 0.575 LSB at tt. one code that
-# moves moves its level's mean by a third
-DC_OFFSETS_LSB = (0.0, 1.0 / 3.0, 2.0 / 3.0)
+# and the end-point figure of single codes by 0.575 LSB at tt. with three
+# offsets (0, 1/3, 2/3) the figure at ss_cold read 2.04 LSB against 1.18
+# with these four, so the bench keeps four
+DC_OFFSETS_LSB = (0.0, 0.25, 0.5, 0.75)
 FIRST_START_NS = 187.5
 CONVERSION_NS = 1000.0
 TAIL_NS = 150.0

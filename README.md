@@ -53,7 +53,7 @@ drawn part. No figure comes from the model yet.
 | main_tt, main: untrimmed code against Vin/LSB, five DC inputs | at most 32 LSB | 17.3, 27.3, 17.3 LSB | tt, ss_cold, ff_hot | convert | extracted arrays |
 | dc_linearity: trimmed codes at eight inputs, end-point line | at most 2 LSB | 1.33, 1.38, 1.56 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
 | test_weights: worst of W1 to W4 against the extracted array | at most 1 LSB | 0.090, 0.272, 0.299 LSB | tt, ss_cold, ff_hot | weights | extracted arrays |
-| test_weights_mismatch (project's row): every fixed-seed sample | at most 1 LSB | MM | tt, 1 sample | weights | extracted arrays |
+| test_weights_mismatch (project's row): every fixed-seed sample | at most 1 LSB | MM | tt, 2 samples | weights | extracted arrays |
 | range_top, range_bottom (project's rows): trimmed codes at 1.2 V and 0 V | at most 1022; at least 1 | 997, 971, 1020; 5, 4, 5 | tt, ss_cold, ff_hot | dc | extracted arrays |
 | gain, offset, residual_offset (reported) | none | gain -3.05, -5.59, -0.95 %; offset 18.25, 19.25, 16.75 LSB; residual 5, 4, 5 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
 | threshold_spread (project's row): comparator threshold on the floating plates, 0.2 to 0.7 V | at most 0.35 mV | 0.074, 0.084, 0.323 mV | tt, ss_cold, ff_hot | threshold | extracted arrays |

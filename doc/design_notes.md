@@ -421,10 +421,13 @@ deck a common mode side by side (it took 7.5 min at ff_hot beside another
 sign-off run, with the same 0.323 mV), and the mismatch row takes two
 samples. The next clean-clone run took 25 min 5 s, and the one after the
 route estimates and the redrawn arrays 29 min 50 s, where the trims and dc
-runs took a fifth longer than before. So the dc bench now averages three
-offsets instead of four, the threshold search takes six halvings of
-+/-2 mV (62 uV at the end) instead of seven, and the mismatch row one
-sample in CI.
+runs took a fifth longer than before. A single conversion takes about 9 s
+with three simulations on the machine and more than 50 s in a trim beside
+some 25 others, twice what sharing the cores alone would give, so the
+simulations slow each other down beyond their share. signoff now keeps four
+benches going instead of eight, the dc bench averages three offsets instead
+of four, and the threshold search takes six halvings of +/-2 mV (62 uV at
+the end) instead of seven.
 
 ## Benches and scripts
 
