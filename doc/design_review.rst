@@ -66,8 +66,8 @@ First review
      - medium
      - Every top-plate load counted and kept small. The main rows judge
        untrimmed codes within 32 LSB.
-     - convert bench at every corner: the untrimmed codes are at most 17.3,
-       27.3 and 17.3 LSB off at tt, ss_cold and ff_hot (extracted arrays;
+     - convert bench at every corner: the untrimmed codes are at most 16.3,
+       30.3 and 17.3 LSB off at tt, ss_cold and ff_hot (extracted arrays;
        the gain now spreads by about 3 % between ss_cold and ff_hot, since
        the arrays' wiring does not follow the MIM corner).
    * - R8
@@ -85,7 +85,7 @@ First review
      - Switches close on the rising edge of cycle 0, the DAC returns on its
        falling edge.
      - weights bench prints the minimum of top_p in the first test-mode
-       conversion after a conversion at 0 V: -476, -415 and -443 mV at
+       conversion after a conversion at 0 V: -469, -408 and -438 mV at
        tt, ss_cold and ff_hot (extracted arrays), a dip of about 3 ns while the test switch is
        closed and pulls the plate back, not a floating plate.
    * - R10
@@ -158,8 +158,8 @@ Second review
        which is taken out of the sum, so later decisions fall on whole codes.
      - ``tests/test_code.py`` (the case itself: every code 1 unit wide);
        dac_settle bench measures the fine steps, and the project's row
-       fine_half_step holds the half-unit step to 0.45 to 0.55 unit (0.515,
-       0.511 and 0.520 at tt, ss_cold and ff_hot, extracted arrays).
+       fine_half_step holds the half-unit step to 0.45 to 0.55 unit (0.509,
+       0.506 and 0.512 at tt, ss_cold and ff_hot, extracted arrays).
    * - S2
      - Each test-mode residue is quantised to one unit, so averaging over
        noise alone cannot resolve a weight to 1/8 unit.
@@ -182,7 +182,7 @@ Second review
        plates and sar_core an estimate for the routes outside them), so 1.2 V stays below code 1023 at the low-capacitance
        corner. The dc bench's end inputs are 0 and 1.2 V.
      - the project's row range_top (dc.top_code at most 1022 at every
-       corner): 997, 971 and 1020 at tt, ss_cold and ff_hot
+       corner): 988, 975 and 1015 at tt, ss_cold and ff_hot
        (dc bench, extracted arrays).
 
 Review of the first landed converter
@@ -218,9 +218,9 @@ L6 and what was done about each:
        rates, gate skew and a sized gate were tried and are recorded in the
        design notes; a bootstrapped switch was not taken, since the brief
        has transmission gates sample.
-     - pedestal bench; dc_linearity: 1.33, 1.38 and 1.56 LSB at tt,
+     - pedestal bench; dc_linearity: 1.41, 1.18 and 1.63 LSB at tt,
        ss_cold and ff_hot (dc bench, extracted arrays, each level averaged
-       over three sub-LSB offsets, clean-clone CI run).
+       over four sub-LSB offsets, clean-clone CI run).
    * - L2
      - The comparator's threshold moved with common mode and decision path
        in the converter (about 1 LSB at tt, 3 LSB at ff_hot), which its own
@@ -232,38 +232,38 @@ L6 and what was done about each:
        which the N plate's shift group followed behind a weak pull-up; the
        DAC pull-ups are now 0.32 um a unit and the pull-downs a tenth of
        that, in both drivers.
-     - the project's row threshold_spread (at most 0.35 mV): 0.074, 0.084
-       and 0.323 mV at tt, ss_cold and ff_hot (threshold bench, extracted
-       arrays, clean-clone CI run); the model's use of the curve is not
-       built yet. At the crossing ff, 1.62 V, 125 C it is 0.370 mV, listed
-       in signoff/pending.
+     - the project's row threshold_spread (at most 0.35 mV): 0.095, 0.099
+       and 0.486 mV at tt, ss_cold and ff_hot (threshold bench, extracted
+       arrays, with the routes outside the arrays estimated, clean-clone CI
+       run). Not met at ff_hot (0.323 mV before the route estimates), and
+       listed in signoff/pending with its attempts; 0.370 mV at the crossing
+       ff, 1.62 V, 125 C. The model's use of the curve is not built yet.
    * - L3
      - After trim the code at 0 V was 0 at ss_cold, so the bottom end could
        sit on the clamp.
      - medium
      - The trim leaves the offset 4 units high, so 0 V reads a few codes
        above 0.
-     - the project's row range_bottom (at least 1): 5, 4 and 5 at tt,
-       ss_cold and ff_hot (dc bench, extracted arrays); range_top: 997, 971
-       and 1020.
+     - the project's row range_bottom (at least 1): 4, 3 and 5 at tt,
+       ss_cold and ff_hot (dc bench, extracted arrays); range_top: 988, 975
+       and 1015.
    * - L4
      - residual_offset was the test-mode residue only.
      - low
      - residual_offset is the normal-mode end-point line's code at 0 V
        against the ideal line's; the test-mode residue is printed beside it.
-     - dc bench: residual_offset 5, 4 and 5 LSB (the 4 units of lift and
-       rounding), test_residue_lsb 4.25, 3.75 and 3.75.
+     - dc bench: residual_offset 4, 3 and 5 LSB (the 4 units of lift and
+       rounding), test_residue_lsb 3.75, 4.25 and 3.25.
    * - L5
      - Single codes near a transition moved with the time step.
      - medium
      - One dc run at tt with a tenfold finer step (0.1 ns) moved single
        codes by one and the end-point figure by 0.575 LSB, more than 0.5
-       LSB, so each level was made the mean of four conversions at 0, 1/4,
+       LSB, so each level is now the mean of four conversions at 0, 1/4,
        1/2 and 3/4 LSB above it; rerun the same way the figure moved by
-       0.07 LSB. To keep CI under 30 minutes the bench now takes three, at
-       0, 1/3 and 2/3 LSB, where one code that moves moves its level's mean
-       by a third of an LSB; the finer-step rerun was not repeated with
-       three.
+       0.07 LSB. A CI run with three offsets (0, 1/3, 2/3 LSB) read 2.04
+       LSB at ss_cold where four read 1.18, so the figure still carries
+       some tenths of an LSB from where the levels fall; four are kept.
      - the recorded rerun (design notes, Single codes against the time
        step: scratch runs at tt on the design before the isolation, both
        sets of codes).
@@ -276,6 +276,6 @@ L6 and what was done about each:
        1 LSB; four gave 0.11 to 0.31 LSB in a single-bench run, and two
        keep CI under 30 minutes). The pending item weight_extraction is
        removed.
-     - test_weights: 0.09, 0.27 and 0.30 LSB at tt, ss_cold and ff_hot;
-       test_weights_mismatch: 0.31 and 0.14 LSB (weights bench, extracted
+     - test_weights: 0.13, 0.23 and 0.31 LSB at tt, ss_cold and ff_hot;
+       test_weights_mismatch: 0.21 and 0.26 LSB (weights bench, extracted
        arrays, clean-clone CI run).

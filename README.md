@@ -50,32 +50,32 @@ drawn part. No figure comes from the model yet.
 
 | Row | Limit | Figure | Corners | Bench | From |
 |---|---|---|---|---|---|
-| main_tt, main: untrimmed code against Vin/LSB, five DC inputs | at most 32 LSB | 17.3, 27.3, 17.3 LSB | tt, ss_cold, ff_hot | convert | extracted arrays |
-| dc_linearity: trimmed codes at eight inputs, end-point line | at most 2 LSB | 1.33, 1.38, 1.56 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
-| test_weights: worst of W1 to W4 against the extracted array | at most 1 LSB | 0.090, 0.272, 0.299 LSB | tt, ss_cold, ff_hot | weights | extracted arrays |
-| test_weights_mismatch (project's row): every fixed-seed sample | at most 1 LSB | MM | tt, 2 samples | weights | extracted arrays |
-| range_top, range_bottom (project's rows): trimmed codes at 1.2 V and 0 V | at most 1022; at least 1 | 997, 971, 1020; 5, 4, 5 | tt, ss_cold, ff_hot | dc | extracted arrays |
-| gain, offset, residual_offset (reported) | none | gain -3.05, -5.59, -0.95 %; offset 18.25, 19.25, 16.75 LSB; residual 5, 4, 5 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
-| threshold_spread (project's row): comparator threshold on the floating plates, 0.2 to 0.7 V | at most 0.35 mV | 0.074, 0.084, 0.323 mV | tt, ss_cold, ff_hot | threshold | extracted arrays |
+| main_tt, main: untrimmed code against Vin/LSB, five DC inputs | at most 32 LSB | 16.3, 30.3, 17.3 LSB | tt, ss_cold, ff_hot | convert | extracted arrays |
+| dc_linearity: trimmed codes at eight inputs, end-point line | at most 2 LSB | 1.41, 1.18, 1.63 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
+| test_weights: worst of W1 to W4 against the extracted array | at most 1 LSB | 0.128, 0.229, 0.311 LSB | tt, ss_cold, ff_hot | weights | extracted arrays |
+| test_weights_mismatch (project's row): every fixed-seed sample | at most 1 LSB | 0.212, 0.258 LSB | tt, 2 samples | weights | extracted arrays |
+| range_top, range_bottom (project's rows): trimmed codes at 1.2 V and 0 V | at most 1022; at least 1 | 988, 975, 1015; 4, 3, 5 | tt, ss_cold, ff_hot | dc | extracted arrays |
+| gain, offset, residual_offset (reported) | none | gain -3.93, -5.20, -1.29 %; offset 18.25, 18.75, 16.75 LSB; residual 4, 3, 5 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
+| threshold_spread (project's row): comparator threshold on the floating plates, 0.2 to 0.7 V | at most 0.35 mV | 0.095, 0.099, 0.486 mV: not met at ff_hot, listed in signoff/pending | tt, ss_cold, ff_hot | threshold | extracted arrays |
 | comparator_resolve: 0.6 mV of either sign | at most 10 ns | 5.5, 4.8, 8.0 ns at 0.15, 0.4, 0.7 V | ss_cold | comparator | schematic |
 | comparator_offset: sigma of 30 fixed-seed samples | at most 6 mV | 4.18 mV | tt | comparator_offset | schematic |
 | comparator_noise (project's row): input-referred, a .noise estimate | at most 250 uV rms | 228 uV | ff_hot | comparator_noise | schematic, estimate |
-| analog_power: supply and reference at 1 MS/s | at most 150 uW | 24.0 uW (12.9 supply, 11.1 reference) | tt | power | extracted arrays |
+| analog_power: supply and reference at 1 MS/s | at most 150 uW | 23.9 uW (12.9 supply, 11.0 reference) | tt | power | extracted arrays |
 | switch_resistance (project's row) | at most 2.5 kohm | 2.35 kohm | ss_cold | sample_switch | schematic |
-| switch_droop, switch_droop_p_plate (project's rows): 700 ns hold | at most 0.25 LSB | 0.156, 0.179 LSB | ff_hot | sample_switch | schematic |
-| dac_settling, fine_half_step (project's rows) | at most 1 of budget; 0.45 to 0.55 unit | 0.0003 of budget; 0.511 to 0.520 unit | tt, ss_cold, ff_hot | dac_settle | extracted arrays |
-| array_weights (cdac sign-off): W1 to W4 of the drawn arrays against their unit counts | at most 1 % | 0.14 % | one netlist | arrays | extracted layout |
+| switch_droop, switch_droop_p_plate (project's rows): 700 ns hold | at most 0.25 LSB | 0.158, 0.181 LSB | ff_hot | sample_switch | schematic |
+| dac_settling, fine_half_step (project's rows) | at most 1 of budget; 0.45 to 0.55 unit | 0.0005 of budget; 0.506 to 0.512 unit | tt, ss_cold, ff_hot | dac_settle | extracted arrays |
+| array_weights (cdac sign-off): W1 to W4 of the drawn arrays against their unit counts | at most 1 % | 0.19 % | one netlist | arrays | extracted layout |
 | logic_failures, logic_unknowns: the controller in Icarus against the model's vectors | 0 | 0, 0 | none (logic) | logic | RTL |
 | dnl, missing_codes, sndr, model_agreement | see the limits | not built | | model | model |
 | logic_power, setup_slack, hold_slack, route_violations | see the limits | not built | | flow | |
 
 The figures come from the sign-off run of `make check` on a clean clone at
-commit 38cd737, whose sources are those of this record (`.ci/run`: `signoff run signoff/adc.toml`, verdict
+commit 4d7d9a1, whose sources are those of this record (`.ci/run`: `signoff run signoff/adc.toml`, verdict
 SIGNOFF OPEN with only the rows in `signoff/pending` open, and `signoff run
 signoff/cdac.toml`, verdict SIGNOFF PASS), except the pedestal bend, which
 comes from `signoff sim signoff/adc.toml pedestal` at each corner, since no
 row reads it: the sampled charge bends by 1.33, 0.37 and 1.54 LSB at tt,
-ss_cold and ff_hot (extracted arrays). signoff's own tables call these runs
+ss_cold and ff_hot (extracted arrays, before the route estimates). signoff's own tables call these runs
 schematic, since every transistor is; the arrays in them are the extracted
 ones. That run takes comparator_offset's 30 samples at tt only.
 
@@ -101,7 +101,7 @@ weight table and offset code to `build/trim/`. `make crossings` runs each
 block's shortest bench, and the convert bench, at the crossings of the
 specification's ranges (outside CI) and writes `doc/crossings.md`.
 `make images` redraws the arrays' pictures. `.ci/run` calls `make check`;
-the last clean-clone run took 25 min 5 s on eight cores, against the
+the last clean-clone run took 26 min 51 s on eight cores, against the
 30 minutes that CI must stay under.
 
 Tools: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, netgen and

@@ -425,9 +425,10 @@ runs took a fifth longer than before. A single conversion takes about 9 s
 with three simulations on the machine and more than 50 s in a trim beside
 some 25 others, twice what sharing the cores alone would give, so the
 simulations slow each other down beyond their share. signoff now keeps four
-benches going instead of eight, the dc bench averages three offsets instead
-of four, and the threshold search takes six halvings of +/-2 mV (62 uV at
-the end) instead of seven.
+benches going instead of eight (the weights bench then took 400 s where it
+had taken 960 to 1170 s), and the threshold search takes six halvings of
++/-2 mV (62 uV at the end) instead of seven. The clean-clone run with these
+took 26 min 51 s.
 
 ## Benches and scripts
 
@@ -453,11 +454,11 @@ averaged. Rerun the same way, the mean codes were 4.50, 144.00, 283.50,
 422.75, 570.50, 711.75, 852.50 and 993.50 at 1 ns, and 4.50, 144.00, 283.25,
 422.50, 570.00, 711.25, 851.75 and 992.75 at 0.1 ns, and the end-point figure
 moved from 2.675 to 2.744 LSB, 0.07 LSB. The 0.1 ns run took about four times
-the CPU time (3057 s against 768 s for the single-code bench). To keep CI
-under 30 minutes the bench now converts each level at three offsets, 0, 1/3
-and 2/3 LSB: one code that moves with the time step then moves its level's
-mean by a third of an LSB. The finer-step rerun has not been repeated with
-three offsets.
+the CPU time (3057 s against 768 s for the single-code bench). A clean-clone
+CI run with three offsets (0, 1/3 and 2/3 LSB) to save time read 2.04 LSB
+at ss_cold where the same design with four had read 1.18, so the end-point
+figure still moves by some tenths of an LSB with where the levels fall;
+the bench keeps four.
 
 ## Crossings
 
