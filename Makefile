@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build layout images convert trim test check signoff pending crossings clean
+.PHONY: all setup build layout images convert trim flow linearity spectrum plots test check signoff pending crossings clean
 
 .DEFAULT_GOAL := all
 include mk/ctrl.mk
@@ -56,6 +56,21 @@ crossings: build
 	   signoff sim crossings/adc.toml $$0 --corner $$1 -j 1 --out build/crossings/run.$$0.$$1 \
 	   > build/crossings/$$0.$$1.log 2>&1 || true'
 	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.md
+
+# records on the model, rebuilt from the block runs of the last sign-off run
+RUN ?= build/signoff/adc
+
+linearity:
+	$(PYTHON) scripts/model_records.py linearity $(RUN) doc/linearity.md
+
+spectrum:
+	$(PYTHON) scripts/model_records.py spectrum $(RUN) doc/spectrum.md
+
+plots:
+	$(PYTHON) scripts/model_records.py plots $(RUN) doc
+
+flow: build
+	bash flow/run_flow.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

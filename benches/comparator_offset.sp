@@ -1,4 +1,4 @@
-comparator, input-referred offset at three common modes
+comparator, input-referred offset at six common modes
 
 .param vcm=0.4
 vsupply vdd 0 {vdd}
@@ -29,14 +29,13 @@ set num_threads=1
 save v(q) v(q_b)
 
 * offset is the input difference inp - inn at which the decision flips
-* each common mode: 11 halvings of +/-40 mv, so the step ends below 0.04 mv
-let levels = vector(3)
-let levels[0] = 0.2
-let levels[1] = 0.4
-let levels[2] = 0.6
-let found = vector(3)
+* each common mode: 11 halvings of +/-40 mv, so the step ends below 0.04 mv.
+* the converter's last decisions fall between 0.2 and 0.7 v, and test mode
+* near 0.7 v, so the model takes the offset's curve over all of them
+compose levels values 0.2 0.3 0.4 0.5 0.6 0.7
+let found = vector(6)
 let index = 0
-while index < 3
+while index < 6
   alter vcommon dc = levels[index]
   let low = -40m
   let high = 40m
@@ -59,9 +58,12 @@ while index < 3
 end
 
 let offset_cm200_mv = found[0]
-let offset_cm400_mv = found[1]
-let offset_cm600_mv = found[2]
+let offset_cm300_mv = found[1]
+let offset_cm400_mv = found[2]
+let offset_cm500_mv = found[3]
+let offset_cm600_mv = found[4]
+let offset_cm700_mv = found[5]
 let offset_mv = offset_cm400_mv
-print offset_cm200_mv offset_cm400_mv offset_cm600_mv offset_mv
+print offset_cm200_mv offset_cm300_mv offset_cm400_mv offset_cm500_mv offset_cm600_mv offset_cm700_mv offset_mv
 .endc
 .end

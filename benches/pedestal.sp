@@ -45,7 +45,7 @@ xcin_a1 vin_a vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcin_a2 vin_a vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xswin_a vin_a top_p sp_on sp_b vdd vss sample_switch
 xswtest_a gnd_sense top_p st_on vdd vss test_switch
-cwire_p top_p vss 50f
+cwire_p top_p vss 10f
 xdrvp_a dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b
 + up_b up_b up_b up_b up_b up_b up_b up_b up_b up_b up_b sp_on
 + pdp1_a pdp2_a pdp3_a pdp4_a pdp5_a pdp6_a pdp7_a pdp8_a pdp9_a pdp10_a
@@ -58,7 +58,7 @@ xprobe_a top_p probe_on meter_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as
 
 * n plate on the other input
 xswref gnd_sense top_n sp_on sp_b vdd vss sample_switch
-cwire_n top_n vss 50f
+cwire_n top_n vss 10f
 xdrvn dn_b dn_b up_b up_b up_b up_b up_b up_b up_b
 + ndn1 ndn3 ns nt0 nt1 nt2 nt3 nt4 nt5 vref vdd vss dac_driver_n
 xcdacn top_n ndn1 ndn3 ns nt0 nt1 nt2 nt3 nt4 nt5 vss cdac_n
@@ -66,6 +66,8 @@ xcdacn top_n ndn1 ndn3 ns nt0 nt1 nt2 nt3 nt4 nt5 vss cdac_n
 * comparator in reset, its clock gated off as while sampling
 xclk vss cmp_en clk clk_cmp vdd vss clock_buffer
 xisop top_p cmp_p gnd_sense join hold vdd vss plate_isolation
+cwire_cp cmp_p vss 5f
+cwire_cn cmp_n vss 5f
 xison top_n cmp_n gnd_sense join hold vdd vss plate_isolation
 xcmp cmp_p cmp_n clk_cmp outp outn vdd vss strongarm
 xlatch outp outn q q_b vdd vss sr_latch
@@ -78,7 +80,8 @@ xcin_d1 vin_d vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcin_d2 vin_d vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xswin_d vin_d plate_d sp_on sp_b vdd vss sample_switch
 xswtest_d gnd_sense plate_d st_on vdd vss test_switch
-cwire_d plate_d vss 50f
+cwire_d plate_d vss 10f
+cwire_cd cmp_d vss 5f
 xisod plate_d cmp_d gnd_sense join hold vdd vss plate_isolation
 xdrvp_d dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b
 + up_b up_b up_b up_b up_b up_b up_b up_b up_b up_b up_b sp_on

@@ -4,7 +4,7 @@ module sar_ctrl_tb;
 
     localparam real HALF_PERIOD = 31.25;
     localparam int MAX_CASES = 4096;
-    localparam int FIELDS = 37;
+    localparam int FIELDS = 40;
     localparam int REPORTED = 20;
     localparam int NONE = -1;
 
@@ -16,7 +16,9 @@ module sar_ctrl_tb;
     logic [3:0]  test_bit;
     logic        test_force;
     logic [2:0]  test_dither;
+    logic        test_lower;
     logic [11:0] trim_weight1, trim_weight2, trim_weight3, trim_weight4, trim_weight5;
+    logic [11:0] trim_weight3_lower;
     logic [5:0]  trim_offset;
 
     always #(HALF_PERIOD) clk = !clk;
@@ -41,24 +43,26 @@ module sar_ctrl_tb;
     outputs_t alt;
 
     sar_ctrl dut (
-        .clk, .rst_n, .decision, .test_en, .test_bit, .test_force, .test_dither,
-        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5, .trim_offset,
+        .clk, .rst_n, .decision, .test_en, .test_bit, .test_force, .test_dither, .test_lower,
+        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5,
+        .trim_weight3_lower, .trim_offset,
         .sample_p(out.sample_p), .sample_t(out.sample_t), .sample_n(out.sample_n),
         .dp(out.dp), .up(out.up), .shift(out.shift), .trim(out.trim), .fine(out.fine),
         .cmp_en(out.cmp_en), .code(out.code), .raw(out.raw), .eoc(out.eoc)
     );
 
     sar_ctrl #(.W6(12'd101), .W7(12'd53), .W8(12'd30), .W9(12'd15), .W10(12'd9)) dut_alt (
-        .clk, .rst_n, .decision, .test_en, .test_bit, .test_force, .test_dither,
-        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5, .trim_offset,
+        .clk, .rst_n, .decision, .test_en, .test_bit, .test_force, .test_dither, .test_lower,
+        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5,
+        .trim_weight3_lower, .trim_offset,
         .sample_p(alt.sample_p), .sample_t(alt.sample_t), .sample_n(alt.sample_n),
         .dp(alt.dp), .up(alt.up), .shift(alt.shift), .trim(alt.trim), .fine(alt.fine),
         .cmp_en(alt.cmp_en), .code(alt.code), .raw(alt.raw), .eoc(alt.eoc)
     );
 
     // vectors, one entry a case
-    logic [8:0]  settings [MAX_CASES];
-    logic [59:0] weights [MAX_CASES];
+    logic [9:0]  settings [MAX_CASES];
+    logic [71:0] weights [MAX_CASES];
     logic [5:0]  offsets [MAX_CASES];
     logic [10:0] raws [MAX_CASES];
     logic [9:0]  codes [MAX_CASES];
@@ -67,17 +71,18 @@ module sar_ctrl_tb;
     logic [2:0]  fines_alt [MAX_CASES];
     logic [10:1] dp_sampling [MAX_CASES];
     logic [10:1] dp_shifted [MAX_CASES];
+    logic [10:1] up_shifted [MAX_CASES];
     logic [10:1] dp_steps [MAX_CASES][1:10];
     logic [10:1] up_steps [MAX_CASES][1:10];
     int          case_count = 0;
 
     function automatic int field_limit(input int field);
-        if (field == 0 || field == 2) return 1;
+        if (field == 0 || field == 2 || field == 4) return 1;
         if (field == 1) return 15;
-        if (field == 3 || field == 12 || field == 14) return 7;
-        if (field >= 4 && field <= 8) return 4095;
-        if (field == 9) return 63;
-        if (field == 10) return 2047;
+        if (field == 3 || field == 14 || field == 16) return 7;
+        if (field >= 5 && field <= 10) return 4095;
+        if (field == 11) return 63;
+        if (field == 12) return 2047;
         return 1023;
     endfunction
 
@@ -97,32 +102,34 @@ module sar_ctrl_tb;
             line_number++;
             if (text.len() == 0 || text[0] == "#" || text == "\n") continue;
             found = $sscanf(text,
-                "%d %d %d %d %d %d %d %d %d %d %h %d %d %d %d %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %s",
+                "%d %d %d %d %d %d %d %d %d %d %d %d %h %d %d %d %d %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %s",
                 values[0], values[1], values[2], values[3], values[4], values[5], values[6], values[7],
                 values[8], values[9], values[10], values[11], values[12], values[13], values[14],
                 values[15], values[16], values[17], values[18], values[19], values[20], values[21],
                 values[22], values[23], values[24], values[25], values[26], values[27], values[28],
                 values[29], values[30], values[31], values[32], values[33], values[34], values[35],
-                values[36], extra);
+                values[36], values[37], values[38], values[39], extra);
             if (found != FIELDS) $fatal(1, "%s line %0d: %0d fields, expected %0d", path, line_number, found, FIELDS);
             for (int field = 0; field < FIELDS; field++)
                 if (values[field] < 0 || values[field] > field_limit(field))
                     $fatal(1, "%s line %0d: field %0d is %0d, outside 0..%0d", path, line_number, field + 1,
                            values[field], field_limit(field));
             if (case_count == MAX_CASES) $fatal(1, "%s: more than %0d cases", path, MAX_CASES);
-            settings[case_count] = {values[0][0], values[1][3:0], values[2][0], values[3][2:0]};
-            weights[case_count] = {values[4][11:0], values[5][11:0], values[6][11:0], values[7][11:0], values[8][11:0]};
-            offsets[case_count] = values[9];
-            raws[case_count] = values[10];
-            codes[case_count] = values[11];
-            fines[case_count] = values[12];
-            codes_alt[case_count] = values[13];
-            fines_alt[case_count] = values[14];
-            dp_sampling[case_count] = values[15];
-            dp_shifted[case_count] = values[16];
+            settings[case_count] = {values[0][0], values[1][3:0], values[2][0], values[3][2:0], values[4][0]};
+            weights[case_count] = {values[5][11:0], values[6][11:0], values[7][11:0], values[8][11:0],
+                                   values[9][11:0], values[10][11:0]};
+            offsets[case_count] = values[11];
+            raws[case_count] = values[12];
+            codes[case_count] = values[13];
+            fines[case_count] = values[14];
+            codes_alt[case_count] = values[15];
+            fines_alt[case_count] = values[16];
+            dp_sampling[case_count] = values[17];
+            dp_shifted[case_count] = values[18];
+            up_shifted[case_count] = values[19];
             for (int k = 1; k <= 10; k++) begin
-                dp_steps[case_count][k] = values[16 + k];
-                up_steps[case_count][k] = values[26 + k];
+                dp_steps[case_count][k] = values[19 + k];
+                up_steps[case_count][k] = values[29 + k];
             end
             case_count++;
         end
@@ -232,16 +239,17 @@ module sar_ctrl_tb;
     int seed = 1;
 
     task automatic apply_settings(input int n);
-        {test_en, test_bit, test_force, test_dither} = settings[n];
-        {trim_weight1, trim_weight2, trim_weight3, trim_weight4, trim_weight5} = weights[n];
+        {test_en, test_bit, test_force, test_dither, test_lower} = settings[n];
+        {trim_weight1, trim_weight2, trim_weight3, trim_weight4, trim_weight5, trim_weight3_lower} = weights[n];
         trim_offset = offsets[n];
     endtask
 
     task automatic scramble_settings();
-        {test_en, test_bit, test_force, test_dither} = $random(seed);
+        {test_en, test_bit, test_force, test_dither, test_lower} = $random(seed);
         {trim_weight1, trim_weight2} = $random(seed);
         {trim_weight3, trim_weight4} = $random(seed);
         {trim_weight5, trim_offset} = $random(seed);
+        trim_weight3_lower = $random(seed);
     endtask
 
     // one conversion, entered 1 ns after the rising edge of cycle 0 with its
@@ -256,7 +264,7 @@ module sar_ctrl_tb;
         logic [10:1] dp;
         logic [10:1] up;
 
-        test = settings[n][8];
+        test = settings[n][9];
         presented = previous != NONE;
         last_code = presented ? codes[previous] : 10'd0;
         last_code_alt = presented ? codes_alt[previous] : 10'd0;
@@ -288,13 +296,13 @@ module sar_ctrl_tb;
         @(negedge clk) #1.0;
         where = "falling edge of cycle 4";
         expect_samples(1'b0, 1'b0);
-        expect_dac(dp_shifted[n], '0, 1'b1, offsets[n], 1'b1);
+        expect_dac(dp_shifted[n], up_shifted[n], 1'b1, offsets[n], 1'b1);
         expect_fine(3'd0, 3'd0);
         expect_result(last_code, last_code_alt, last_raw, 1'b0);
 
         // decisions, steps and result
         dp = dp_shifted[n];
-        up = '0;
+        up = up_shifted[n];
         for (int j = 0; j <= 10; j++) begin
             @(posedge clk);
             decision = 1'bx;

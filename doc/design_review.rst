@@ -279,3 +279,66 @@ L6 and what was done about each:
      - test_weights: 0.13, 0.23 and 0.31 LSB at tt, ss_cold and ff_hot;
        test_weights_mismatch: 0.21 and 0.26 LSB (weights bench, extracted
        arrays, clean-clone CI run).
+
+Review of the model and the lowered step 3
+------------------------------------------
+
+The behavioural model and the change that it led to (a sixth trimmed
+weight and a test start with both plates lowered) were reviewed the same
+way, by working cases through the model's arithmetic and the controller's
+sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - M1
+     - The trim measured the weights at the lifted offset code. Four units
+       of residue put bit 5's forced-high case at 27 units, past the range
+       of the steps below it, and the error doubled at each bit above: an
+       ideal array trimmed W5 to 22.625 and W1 to 277 units.
+     - high
+     - The weights are measured at the centred code, and the lift is
+       applied to the code that is written out, on the transistors and in
+       the model.
+     - ``tests/test_model.py`` (an ideal array trims to its whole weights
+       with the lift); test_weights on the transistors.
+   * - M2
+     - Under mismatch the comparator's offset bends with common mode (one
+       sample at tt: 2.8 mV from 0.2 to 0.4 V, 1.0 mV from 0.4 to 0.6 V).
+       Step 3 moves the N plate by about 0.1 V; after a low first decision
+       it does so near 0.25 V, where test mode never measured it, and the
+       model gave 0.87 LSB of DNL at step 3's transitions in the lower half.
+     - high
+     - A sixth trimmed weight, W3 lowered, used at step 3 whenever step 1
+       has lowered the N plate (the controller's up[1]), and measured in
+       test mode with a lowered start. Larger comparator devices were tried
+       first and are recorded in the design notes; none halved the bend
+       within the resolve time.
+     - the model's dnl row; ``tests/test_extract.py`` (a threshold that
+       bends with common mode trims W3 lowered apart from W3, and the
+       codes stay even); the logic bench's lowered cases.
+   * - M3
+     - With the lowered start the P plate rises by Dp2 to Dp4 (273 units)
+       and the N plate by the shift less Dn1 (about 273 units), so the
+       residue before bit 3 is the difference of Dp1 and Dn1 and the offset,
+       about a unit, and bit 3's forced cases (80 units) stay within the
+       93 units of the steps below.
+     - medium
+     - None needed; the case is shown on the transistors.
+     - weights bench at tt: W3 lowered 80.125 units beside W3 80.125
+       (single-bench run, extracted arrays).
+   * - M4
+     - The model read the arrays with the nominal MIM unit (2.76 fF) while
+       the kit's model gives 2.645 fF at tt and 1.90 fF with low
+       capacitors, so its gain was 3.8 % below the transistors'.
+     - medium
+     - The model bench measures a unit at each corner, as the mean of a
+       hundred instances so that a mismatch sample's own draw stays out of
+       it, and scales every MIM device of the netlist by it.
+     - the model_agreement row (dc bench).

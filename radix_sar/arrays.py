@@ -5,12 +5,13 @@ from .code import NOMINAL_UNITS, mid_scale
 UP_STEPS = (2, 4, 5, 6, 7, 8, 9, 10)
 DOWN_N_STEPS = (1, 3)
 TRIM_UNITS = (1, 2, 4, 8, 16, 32)
-SHIFT_UNITS = 502
-# the untrimmed converter (trim_offset at 32) reads 8 codes high with this
-# shift, which centres its error band: the gain must sit near -2 % so that
-# 1.2 V stays below code 1023 at the low-capacitance corner
+SHIFT_UNITS = 499
+# the untrimmed converter (trim_offset at 32) reads about 11 codes high with
+# this shift, which centres its error band between ss_cold's low gain and
+# the offset: the gain must sit near -2 % so that 1.2 V stays below code
+# 1023 at the low-capacitance corner, which the fixed group on P sets
 BALANCED_TRIM = mid_scale(NOMINAL_UNITS) - SHIFT_UNITS
-FIXED_P_UNITS = 78
+FIXED_P_UNITS = 72
 FIXED_N_UNITS = 6
 BRIDGE_UNITS = 1
 FINE_UNITS = (1, 2, 4)

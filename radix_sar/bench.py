@@ -16,22 +16,25 @@ counts follows another one, as in a long run.
 import math
 import os
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .code import NOMINAL_WEIGHTS, OFFSET_MID, Setting, EIGHTHS
-from .extract import (RecordError, extract_weights, mean_residue, offset_code, parse_records,
-                      weight_sequence)
-from .measure import (FULL_SCALE_CODES, MeasureError, array_groups, capacitance_weights, code_at,
-                      endpoint_error, endpoint_offset, gain_error_pct, mean_codes, read_levels,
-                      untrimmed_error, weight_errors)
+import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+from .blocks import describe, run_blocks
+from .code import EIGHTHS, LOWER_W3, NOMINAL_WEIGHTS, OFFSET_MID, Setting
+from .extract import (RecordError, extract_weights, lifted_code, mean_residue, offset_code,
+                      parse_records, weight_sequence)
+from .measure import (FULL_SCALE_CODES, MeasureError, array_groups, capacitance_weights, code_at,
+                      endpoint_error, endpoint_offset, gain_error_pct, mean_codes, missing_codes,
+                      ramp_dnl, read_levels, sine_figures, untrimmed_error, weight_errors)
+from . import model
+from .simulate import (ROOT, BenchError, environment, ngspice, probe, side_by_side,
+                       signoff_deck)
+
 CONVERTER = ROOT / "benches" / "include" / "converter.spi"
 THRESHOLD = ROOT / "benches" / "threshold.sp"
-THRESHOLD_COMMON_MODES = 6
+LAST_COMMON_MODE = re.compile(r"^\.csparam last_cm=(\d+)$", re.MULTILINE)
 THRESHOLD_LINE = re.compile(r"^threshold at (\S+) mV: after high (\S+) mV, after low (\S+) mV$")
 COSIM = ROOT / "build" / "sar_ctrl_cosim.vvp"
 CONVERT_LEVELS = 5
@@ -50,25 +53,17 @@ TAIL_NS = 150.0
 TRIM_DITHERS = (0, 2, 4, 6)
 DITHER_VARIABLE = "RADIX_SAR_DITHERS"
 # the trim leaves the offset this many units high, so 0 V reads above code 0
-# at every corner and the bottom end of the line is never clamped
+# at every corner and the bottom end of the line is never clamped. the
+# weights are measured before the lift: 4 units more residue put bit 5's
+# forced-high case past the lower steps' range (27 units), and the error
+# doubled at each bit above it
 ZERO_LIFT_UNITS = 4
 STEP_VARIABLE = "RADIX_SAR_STEP_NS"
 STEP_NS = 1.0
 
 
-class BenchError(RuntimeError):
-    """A transistor run that failed or gave no usable result."""
-
-
 def figure(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this under signoff")
-    return value
 
 
 class Runs:
@@ -92,13 +87,15 @@ class Runs:
         count = len(settings)
         schedule = self.folder / f"{name}_tests.txt"
         schedule.write_text("".join(
-            "0 0 0 0\n" if setting is None else
-            f"1 {setting.bit} {setting.force} {setting.dither}\n" for setting in settings))
+            "0 0 0 0 0\n" if setting is None else
+            f"1 {setting.bit} {setting.force} {setting.dither} {setting.lower}\n"
+            for setting in settings))
         trim_args = ""
         if trim is not None:
             weights, offset = trim
+            trimmed = list(weights[:5]) + [weights[LOWER_W3]]
             (self.folder / f"{name}_trim.txt").write_text(
-                " ".join(str(weight) for weight in weights[:5]) + f" {offset}\n")
+                " ".join(str(weight) for weight in trimmed) + f" {offset}\n")
             trim_args = f' "+trim:{name}_trim.txt"'
 
         points = [f"0 {levels[0]}"]
@@ -126,22 +123,14 @@ rusage trantime
 .endc
 .end
 """)
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or "\nError" in text or "FATAL" in text:
-            raise BenchError(f"{deck.name} failed (exit {result.returncode}); see {log}")
+        text = ngspice(deck)
         if not records.exists():
-            raise BenchError(f"{deck.name} wrote no records; see {log}")
+            raise BenchError(f"{deck.name} wrote no records; see {deck.with_suffix('.log')}")
         return parse_records(records.read_text(), expected=count, test_only=False), text
 
     def run_many(self, jobs):
         """Several runs side by side, one ngspice process each; results in the order given."""
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            futures = [pool.submit(self.run, *job) for job in jobs]
-            return [future.result() for future in futures]
+        return side_by_side(lambda job: self.run(*job), jobs)
 
     def array(self):
         return capacitance_weights(array_groups(Path(self.netlist).read_text()))
@@ -175,18 +164,6 @@ def step_ns():
     return step
 
 
-def probe(text, name):
-    """A value that a deck printed as 'name = value'."""
-    for line in text.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() == name:
-            try:
-                return float(parts[1].split()[0])
-            except (ValueError, IndexError):
-                raise BenchError(f"{name} is not a number: {line.strip()!r}") from None
-    raise BenchError(f"the run printed no {name}")
-
-
 def trim(runs, dithers, name="trim"):
     """Offset code, then the weights, in test mode on the transistors.
 
@@ -197,7 +174,7 @@ def trim(runs, dithers, name="trim"):
     records, text = runs.run(f"{name}_offset", offset_settings, [0.0] * 3,
                              probes=TOP_P_PROBE)
     before = mean_residue(records, NOMINAL_WEIGHTS)
-    offset = offset_code(records, NOMINAL_WEIGHTS, OFFSET_MID, lift=ZERO_LIFT_UNITS)
+    offset = offset_code(records, NOMINAL_WEIGHTS, OFFSET_MID)
     top_p_min = probe(text, "top_p_min_mv")
 
     # one run for each dither code; the first also measures the residue left
@@ -212,7 +189,7 @@ def trim(runs, dithers, name="trim"):
     residual = mean_residue(results[0][0][:2], NOMINAL_WEIGHTS)
     measured = results[0][0][2:] + [record for records, _ in results[1:] for record in records[1:]]
     table = extract_weights(measured, NOMINAL_WEIGHTS)
-    return table, offset, before, residual, top_p_min
+    return table, lifted_code(offset, ZERO_LIFT_UNITS), before, residual, top_p_min
 
 
 # minimum of top_p over the first test-mode conversion, which follows one at 0 V
@@ -224,7 +201,8 @@ print top_p_min_mv"""
 
 
 def write_table(folder, table, offset):
-    lines = [f"W{bit} {table[bit - 1]}" for bit in range(1, 6)] + [f"offset {offset}"]
+    lines = ([f"W{bit} {table[bit - 1]}" for bit in range(1, 6)]
+             + [f"W3_lower {table[LOWER_W3]}", f"offset {offset}"])
     (folder / "weight_table.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -232,10 +210,11 @@ def weights_bench():
     runs = Runs()
     table, offset, before, residual, top_p_min = trim(runs, dithers())
     write_table(runs.folder, table, offset)
-    errors = weight_errors([weight / EIGHTHS for weight in table], runs.array())
+    errors = weight_errors([weight / EIGHTHS for weight in table[:LOWER_W3]], runs.array())
     for bit, error in enumerate(errors, 1):
         figure(f"w{bit}_error_lsb", error)
         figure(f"w{bit}_units", table[bit - 1] / EIGHTHS)
+    figure("w3_lower_units", table[LOWER_W3] / EIGHTHS)
     figure("offset_code", offset)
     figure("top_p_min_mv", top_p_min)
     figure("error_lsb", max(abs(error) for error in errors))
@@ -250,7 +229,8 @@ def level_codes(runs_codes, levels):
 
 def dc_bench():
     runs = Runs()
-    table, offset, before, residual, _ = trim(runs, dithers())
+    blocks, (table, offset, before, residual, _) = side_by_side(
+        lambda job: job(), [run_blocks, lambda: trim(runs, dithers())])
     write_table(runs.folder, table, offset)
     lsb = runs.vref / FULL_SCALE_CODES
     jobs = []
@@ -274,6 +254,67 @@ def dc_bench():
     figure("offset_lsb", before)
     figure("residual_offset_lsb", endpoint_offset(ends, volts))
     figure("test_residue_lsb", residual)
+
+    # the model at the same inputs, with the transistors' trim table
+    core = model.core_from_blocks(blocks)
+    model_codes = [core.codes([level + shift * lsb for level in DC_LEVELS], table, offset)
+                   for shift in DC_OFFSETS_LSB]
+    model_means = mean_codes(level_codes([list(codes) for codes in model_codes], len(DC_LEVELS)),
+                             len(DC_OFFSETS_LSB))
+    for level, mean in zip(DC_LEVELS, model_means):
+        print(f"model codes at {level:.3f} V: mean {mean:.2f}")
+    figure("model_error_lsb", model_error(model_means, means))
+
+
+def model_error(model_means, transistor_means):
+    """Worst difference in LSB between the model's and the transistors' codes at each level."""
+    if not transistor_means or len(model_means) != len(transistor_means):
+        raise BenchError(f"{len(model_means)} model codes for {len(transistor_means)} levels")
+    return max(abs(ours - theirs) for ours, theirs in zip(model_means, transistor_means))
+
+
+# a ramp of 128 points a code over the input range, and a coherent -1 dBFS
+# sine of 41 cycles in 4096 samples at 1 MS/s (10.01 kHz)
+RAMP_POINTS = 131072
+SINE_SAMPLES = 4096
+SINE_CYCLES = 41
+SINE_DBFS = -1.0
+
+
+def model_figures(core):
+    """The model trims itself in test mode, then converts a ramp and a sine."""
+    table, offset, residue = model.trim(core, NOMINAL_WEIGHTS, ZERO_LIFT_UNITS)
+    print("model trim table: " + " ".join(f"W{bit}={table[bit - 1]}" for bit in range(1, 6))
+          + f" W3_lower={table[LOWER_W3]} offset={offset} residue={residue:.3f} units")
+
+    ramp = np.linspace(0.0, core.vref, RAMP_POINTS)
+    codes = core.codes(ramp, table, offset)
+    first, dnl = ramp_dnl(codes)
+    worst = int(np.argmax(np.abs(dnl)))
+    figure("dnl_abs_lsb", abs(dnl[worst]))
+    figure("dnl_worst_code", first + worst)
+    figure("missing_codes", missing_codes(codes))
+    figure("first_code", codes.min())
+    figure("last_code", codes.max())
+
+    amplitude = core.vref / 2 * 10 ** (SINE_DBFS / 20)
+    phase = 2 * np.pi * SINE_CYCLES * np.arange(SINE_SAMPLES) / SINE_SAMPLES
+    sine = core.codes(core.vref / 2 + amplitude * np.sin(phase), table, offset)
+    sndr, sfdr = sine_figures(sine, SINE_CYCLES)
+    figure("sndr_db", sndr)
+    figure("sfdr_db", sfdr)
+
+
+def model_bench():
+    blocks = run_blocks()
+    seed = os.environ.get("SIGNOFF_SEED") or None
+    print("figures from the behavioural model; its parameters from block runs at this corner"
+          + (f", mismatch sample {seed}" if seed else ""))
+    for line in describe(blocks):
+        print(f"  {line}")
+    core = model.core_from_blocks(blocks, seed=int(seed) if seed else None)
+    print(f"  plate P {core.ct_units:.1f} units, kT/C {core.sampled_noise_mv * 1000:.1f} uV rms")
+    model_figures(core)
 
 
 def convert_post():
@@ -312,30 +353,22 @@ def threshold_bench():
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    title, _, body = THRESHOLD.read_text().replace("$ROOT", str(ROOT)).partition("\n")
-    for line in (".csparam first_cm=0", ".csparam last_cm=5"):
-        if body.count(line + "\n") != 1:
-            raise BenchError(f"{THRESHOLD.name} must hold the line {line!r} once")
+    last = LAST_COMMON_MODE.findall(THRESHOLD.read_text())
+    if len(last) != 1:
+        raise BenchError(f"{THRESHOLD.name} must set last_cm once")
 
+    # each deck runs from and to its own common mode
     def run(index):
-        deck = folder / f"threshold_cm{index}.sp"
-        deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n"
-                        + body.replace(".csparam first_cm=0\n", f".csparam first_cm={index}\n")
-                              .replace(".csparam last_cm=5\n", f".csparam last_cm={index}\n"))
-        log = folder / f"threshold_cm{index}.log"
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                    stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or "\nError" in text or "FATAL" in text:
-            raise BenchError(f"{deck.name} failed (exit {result.returncode}); see {log}")
+        deck = signoff_deck(folder, f"threshold_cm{index}", THRESHOLD, header, netlist, (
+            (".csparam first_cm=0\n", f".csparam first_cm={index}\n"),
+            (f".csparam last_cm={last[0]}\n", f".csparam last_cm={index}\n")))
+        text = ngspice(deck)
         points = threshold_points(text)
         if len(points) != 1:
-            raise BenchError(f"{deck.name} printed {len(points)} thresholds, expected 1; see {log}")
+            raise BenchError(f"{deck.name} printed {len(points)} thresholds, expected 1")
         return points[0], probe(text, "path_errors"), probe(text, "bracket_errors")
 
-    with ThreadPoolExecutor(max_workers=THRESHOLD_COMMON_MODES) as pool:
-        results = list(pool.map(run, range(THRESHOLD_COMMON_MODES)))
+    results = side_by_side(run, range(int(last[0]) + 1))
     path_errors = sum(result[1] for result in results)
     bracket_errors = sum(result[2] for result in results)
     figure("path_errors", path_errors)
@@ -358,7 +391,7 @@ def threshold_spread(points):
 
 
 BENCHES = {"convert": convert_post, "weights": weights_bench, "dc": dc_bench,
-           "threshold": threshold_bench}
+           "threshold": threshold_bench, "model": model_bench}
 
 
 def main(argv):

@@ -15,7 +15,13 @@ TEST_CODE_MID = 512
 OFFSET_MID = 32
 
 NOMINAL_UNITS = (280, 150, 80, 43, 23, 12, 7, 4, 2, 1)
-NOMINAL_WEIGHTS = tuple(EIGHTHS * units for units in NOMINAL_UNITS)
+
+# the table holds W1..W10 and, last, the weight of step 3 once step 1 has
+# lowered the n plate: the comparator's offset moves with common mode, and
+# step 3 then falls at a common mode some 0.35 v lower than in test mode
+LOWER_W3 = STEPS
+TABLE_SIZE = STEPS + 1
+NOMINAL_WEIGHTS = tuple(EIGHTHS * units for units in NOMINAL_UNITS) + (EIGHTHS * NOMINAL_UNITS[2],)
 
 
 @dataclass(frozen=True)
@@ -25,6 +31,8 @@ class Setting:
     bit: int = 0
     force: int = 0
     dither: int = 0
+    # both plates start near 0.33 V: Dp1 stays low and Dn1 falls with the shift
+    lower: int = 0
 
     def __post_init__(self):
         if not 0 <= self.bit <= STEPS:
@@ -33,11 +41,13 @@ class Setting:
             raise ValueError(f"test force {self.force} is not 0 or 1")
         if not 0 <= self.dither < EIGHTHS:
             raise ValueError(f"dither {self.dither} outside 0..7")
+        if self.lower not in (0, 1):
+            raise ValueError(f"test lower {self.lower} is not 0 or 1")
 
 
 def check_weights(weights):
-    if len(weights) != STEPS:
-        raise ValueError(f"{len(weights)} weights, expected {STEPS}")
+    if len(weights) != TABLE_SIZE:
+        raise ValueError(f"{len(weights)} weights, expected {TABLE_SIZE}")
     for weight in weights:
         if weight != int(weight) or not 0 <= weight < 4096:
             raise ValueError(f"weight {weight} is not a 12-bit count of eighths")
@@ -55,6 +65,21 @@ def mid_scale(weights):
     return sum(weights[:4])
 
 
+def lowered_by_step1(decisions, test=None):
+    """Whether Dn1 has lowered the n plate by step 3, as the controller's up[1] holds it."""
+    if test and test.lower:
+        return True
+    if test and test.bit == 1:
+        return not test.force
+    if test and test.bit > 1:
+        return False
+    return not decisions[0]
+
+
+def step_weight(weights, step, lowered):
+    return weights[LOWER_W3] if step == 3 and lowered else weights[step - 1]
+
+
 def accumulate(decisions, weights, test=None):
     """Running sum of one conversion in eighths, as the controller ends it.
 
@@ -63,11 +88,12 @@ def accumulate(decisions, weights, test=None):
     """
     check_decisions(decisions)
     check_weights(weights)
+    lowered = lowered_by_step1(decisions, test)
     total = 0 if test else mid_scale(weights)
     for step in range(1, STEPS + 1):
         counted = test is None or step > test.bit
         if counted:
-            weight = weights[step - 1]
+            weight = step_weight(weights, step, lowered)
             total += weight if decisions[step - 1] else -weight
 
         # fine sub-DAC moves with step 6 and takes its value out of the sum
@@ -86,9 +112,10 @@ def fine_code(decisions, weights, test=None):
         return test.dither
     check_decisions(decisions)
     check_weights(weights)
+    lowered = lowered_by_step1(decisions)
     total = mid_scale(weights)
     for step in range(1, FINE_STEP + 1):
-        weight = weights[step - 1]
+        weight = step_weight(weights, step, lowered)
         total += weight if decisions[step - 1] else -weight
     return total % EIGHTHS
 

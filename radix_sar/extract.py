@@ -10,14 +10,17 @@ import re
 from dataclasses import dataclass
 from statistics import fmean
 
-from .code import (DECISIONS, EIGHTHS, OFFSET_MID, Setting, check_weights,
+from .code import (DECISIONS, EIGHTHS, LOWER_W3, OFFSET_MID, Setting, check_weights,
                    residue)
 
-CALIBRATED_BITS = (5, 4, 3, 2, 1)
+# (bit, lower) in the order of measurement, lowest bit first; step 3 is also
+# measured with both plates lowered, before W2 and W1, whose forced-low
+# cases use that weight
+CALIBRATED = ((5, 0), (4, 0), (3, 0), (3, 1), (2, 0), (1, 0))
 OFFSET_CODE_MAX = 63
 
 RECORD = re.compile(r"^conversion\s+(\d+)\s+test\s+([01])\s+bit\s+(\d+)\s+force\s+([01])"
-                    r"\s+dither\s+([0-7])\s+raw\s+([01]{11})\s+code\s+(\d+)$")
+                    r"\s+dither\s+([0-7])\s+lower\s+([01])\s+raw\s+([01]{11})\s+code\s+(\d+)$")
 
 
 class RecordError(ValueError):
@@ -45,9 +48,9 @@ def parse_records(text, expected=None, test_only=True):
         match = RECORD.match(line)
         if not match:
             raise RecordError(f"line {number}: not a conversion record: {line[:60]!r}")
-        conversion, test_en, bit, force, dither, raw, code = match.groups()
+        conversion, test_en, bit, force, dither, lower, raw, code = match.groups()
         if test_en == "1":
-            test = Setting(int(bit), int(force), int(dither))
+            test = Setting(int(bit), int(force), int(dither), int(lower))
         elif test_only:
             raise RecordError(f"line {number}: conversion {conversion} is not in test mode")
         else:
@@ -81,13 +84,18 @@ def offset_code(records, table, present=OFFSET_MID, lift=0):
     lift units less shift raise every normal-mode code by lift, so that a
     converter trimmed to zero residue does not read 0 V on the clamp.
     """
-    code = present + round(mean_residue(records, table)) - lift
+    return lifted_code(present + round(mean_residue(records, table)), lift)
+
+
+def lifted_code(code, lift):
+    """The offset code less lift units of shift, within the trim's range."""
+    code -= lift
     if not 0 <= code <= OFFSET_CODE_MAX:
         raise RecordError(f"offset code {code} outside 0..{OFFSET_CODE_MAX}")
     return code
 
 
-def extract_weights(records, table, bits=CALIBRATED_BITS):
+def extract_weights(records, table, calibrated=CALIBRATED):
     """Weight table with W_k measured from the lowest calibrated bit up.
 
     table supplies W6..W10 and the starting values; each measured weight is
@@ -96,27 +104,28 @@ def extract_weights(records, table, bits=CALIBRATED_BITS):
     """
     check_weights(table)
     table = list(table)
-    for bit in sorted(bits, reverse=True):
+    for bit, lower in calibrated:
+        name = f"bit {bit}" + (" lowered" if lower else "")
         forced = {0: [], 1: []}
         dithers = {0: [], 1: []}
         for record in records:
-            if record.test and record.test.bit == bit:
+            if record.test and record.test.bit == bit and record.test.lower == lower:
                 forced[record.test.force].append(residue(record.decisions, table, record.test))
                 dithers[record.test.force].append(record.test.dither)
         if not forced[0] or not forced[1]:
-            raise RecordError(f"bit {bit}: both forced cases are needed")
+            raise RecordError(f"{name}: both forced cases are needed")
         if sorted(dithers[0]) != sorted(dithers[1]):
-            raise RecordError(f"bit {bit}: forced cases were taken at different dithers")
+            raise RecordError(f"{name}: forced cases were taken at different dithers")
         weight = (fmean(forced[0]) - fmean(forced[1])) / 2
-        table[bit - 1] = int(round(weight * EIGHTHS))
+        table[LOWER_W3 if lower else bit - 1] = int(round(weight * EIGHTHS))
     check_weights(table)
     return tuple(table)
 
 
-def weight_sequence(bits=CALIBRATED_BITS, dithers=(0, 4), repeats=1):
-    """Test settings for the weight run, lowest bit first."""
-    return [Setting(bit, force, dither)
-            for bit in sorted(bits, reverse=True)
+def weight_sequence(calibrated=CALIBRATED, dithers=(0, 4), repeats=1):
+    """Test settings for the weight run, in the order of measurement."""
+    return [Setting(bit, force, dither, lower)
+            for bit, lower in calibrated
             for _ in range(repeats)
             for dither in dithers
             for force in (1, 0)]
@@ -127,4 +136,4 @@ def format_record(conversion, test, decisions, code):
     if len(raw) != DECISIONS:
         raise RecordError(f"conversion {conversion}: {len(raw)} decisions")
     return (f"conversion {conversion} test 1 bit {test.bit} force {test.force} "
-            f"dither {test.dither} raw {raw} code {code}")
+            f"dither {test.dither} lower {test.lower} raw {raw} code {code}")

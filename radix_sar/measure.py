@@ -1,10 +1,13 @@
 """Figures that the benches print, from codes, inputs and weights."""
 
+import math
 import os
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+import numpy as np
 
 from .code import EIGHTHS, NOMINAL_UNITS, STEPS
 
@@ -87,6 +90,69 @@ def code_at(codes, volts, level):
     raise MeasureError(f"no input at {level} V")
 
 
+# a ramp must give every code at least this many hits on average, so that
+# one hit more or less moves a code's DNL by at most 1/16 LSB
+RAMP_HITS = 16
+
+
+def ramp_counts(codes):
+    """Hits of each code from the lowest to the highest that a ramp reached."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0:
+        raise MeasureError("a ramp needs a list of codes")
+    if not np.issubdtype(codes.dtype, np.integer) or codes.min() < 0:
+        raise MeasureError("ramp codes must be whole numbers from 0")
+    low, high = int(codes.min()), int(codes.max())
+    if high - low < 3:
+        raise MeasureError(f"the ramp reached codes {low} to {high} only")
+    return low, np.bincount(codes - low, minlength=high - low + 1)
+
+
+def ramp_dnl(codes):
+    """DNL in LSB of every code inside the ramp's range, from its code density.
+
+    The two end codes also collect the ramp beyond them, so they are left out
+    and the inner codes' mean count stands for one LSB.
+    """
+    low, counts = ramp_counts(codes)
+    inner = counts[1:-1]
+    mean = inner.mean()
+    if mean < RAMP_HITS:
+        raise MeasureError(f"{mean:.1f} hits a code, at least {RAMP_HITS} needed")
+    return low + 1, inner / mean - 1.0
+
+
+def missing_codes(codes):
+    """Codes inside the ramp's range that it never gave."""
+    _, counts = ramp_counts(codes)
+    return int(np.count_nonzero(counts[1:-1] == 0))
+
+
+def sine_figures(codes, cycles):
+    """SNDR and SFDR in dB of a coherent sine record of codes.
+
+    The record holds exactly `cycles` periods, prime to its length, so the
+    sine falls in one bin. Power is one-sided, without the DC bin.
+    """
+    samples = np.asarray(codes, dtype=float)
+    count = samples.size
+    if count < 64 or count & (count - 1):
+        raise MeasureError(f"a sine record of {count} samples; a power of two from 64 is needed")
+    if not 0 < cycles < count // 2 or math.gcd(cycles, count) != 1:
+        raise MeasureError(f"{cycles} cycles in {count} samples is not coherent")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("the sine record holds a value that is not a number")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    power[1:-1] *= 2
+    power[0] = 0.0
+    signal = power[cycles]
+    rest = power.sum() - signal
+    spurs = np.delete(power, [0, cycles])
+    if signal <= 0 or rest <= 0 or spurs.max() <= 0:
+        raise MeasureError("the record holds no sine, or nothing but the sine")
+    return 10 * math.log10(signal / rest), 10 * math.log10(signal / spurs.max())
+
+
 MIM_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b(.*)$", re.IGNORECASE)
 MIM_PARAMETER = re.compile(r"\b([wlm])\s*=\s*(\S+)", re.IGNORECASE)
 CAPACITOR_LINE = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
@@ -126,12 +192,14 @@ def mim_farads(parameters):
     return values.get("m", 1.0) * (MIM_AREA_F * width * length + MIM_PERIMETER_F * 2 * (width + length))
 
 
-def array_groups(netlist_text, cells=("cdac_p", "cdac_n")):
+def array_groups(netlist_text, cells=("cdac_p", "cdac_n"), unit_f=None):
     """Capacitance in farads between each array's top plate and each other net.
 
     MIM units and the wiring capacitors of an extracted netlist count alike.
-    Groups are keyed (cell, net).
+    Groups are keyed (cell, net). unit_f, where given, is a 1 x 1 um MIM
+    unit's capacitance at the corner, and scales every MIM device.
     """
+    mim_scale = 1.0 if unit_f is None else unit_f / mim_farads("w=1 l=1")
     groups = defaultdict(float)
     current = None
     for line in netlist_text.splitlines():
@@ -148,7 +216,7 @@ def array_groups(netlist_text, cells=("cdac_p", "cdac_n")):
         mim = MIM_LINE.match(stripped)
         capacitor = CAPACITOR_LINE.match(stripped)
         if mim:
-            nodes, farads = (mim.group(1), mim.group(2)), mim_farads(mim.group(3))
+            nodes, farads = (mim.group(1), mim.group(2)), mim_scale * mim_farads(mim.group(3))
         elif capacitor:
             nodes, farads = (capacitor.group(1), capacitor.group(2)), spice_number(capacitor.group(3))
         else:

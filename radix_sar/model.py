@@ -1,27 +1,40 @@
-"""Behavioural model of the converter's analog core.
+"""Behavioural model of the converter.
 
 Every quantity on the top plates is in units: the step that one MIM unit
-capacitor makes on its own plate (Vref * Cu / Ct). The comparator sees
-diff = top_p - top_n and decides high when diff + offset + noise > 0.
+capacitor makes on the P plate, u = Vref * Cu / Ct_p. Groups on the N plate
+are referred to it through Ct_p / Ct_n. The comparator sees diff = p - n and
+decides high when
+
+    diff * u + offset + noise > threshold(common mode)
+
+The controller's arithmetic is that of radix_sar.code, bit for bit.
 """
 
 from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from .arrays import P_GROUPS, SHIFT_UNITS, TRIM_UNITS, side_units
-from .code import (EIGHTHS, FINE_STEP, NOMINAL_UNITS, STEPS, Setting,
-                   fine_code, output_code)
+from .arrays import (DOWN_N_STEPS, FIXED_N_UNITS, FIXED_P_UNITS, N_GROUPS, P_GROUPS,
+                     SHIFT_UNITS, TRIM_UNITS, side_units)
+from .code import (DECISIONS, EIGHTHS, FINE_STEP, LOWER_W3, NOMINAL_UNITS, STEPS, Setting,
+                   mid_scale, output_code)
+from .extract import (Record, extract_weights, lifted_code, mean_residue, offset_code,
+                      weight_sequence)
 
 TEST_SHIFT_STEPS = 4
 # wiring, comparator gates and switch junctions on a top plate, the plan's count
 FIXED_LOAD_UNITS = 35
 NOMINAL_CT_UNITS = side_units(P_GROUPS) + FIXED_LOAD_UNITS
+BOLTZMANN = 1.380649e-23
+
+# the kit's cap_mim_m3_1 draws its mismatch as 0.01 * 2.8 * C / sqrt(w * l)
+# (its czero, under MC_MM_SWITCH): 2.8 % of one 1 x 1 um unit, one sigma
+MIM_MISMATCH_UNIT = 0.028
 
 
 @dataclass
 class Core:
-    """Analog weights of one converter, in units of its own top plates."""
+    """Analog weights and imperfections of one converter, in units of its P plate."""
 
     down: tuple = NOMINAL_UNITS
     up: tuple = NOMINAL_UNITS
@@ -32,6 +45,14 @@ class Core:
     vref: float = 1.2
     offset_mv: float = 0.0
     noise_mv: float = 0.0
+    # (common mode in V, threshold in mV), interpolated, held flat beyond the ends
+    thresholds: tuple = ()
+    # (input in V, units) that the sampled charge bends from its straight line
+    bend: tuple = ()
+    # share of each step that the next decision does not see yet
+    settle: tuple = (0.0,) * STEPS
+    # kT/C of both plates together, once a conversion
+    sampled_noise_mv: float = 0.0
     seed: int = 1
     rng: np.random.Generator = field(init=False, repr=False)
 
@@ -49,43 +70,203 @@ class Core:
         return self.shift + sum(weight for bit, weight in enumerate(self.trim)
                                 if offset_code >> bit & 1)
 
-    def decide(self, diff):
-        noise = self.rng.normal(0.0, self.noise_mv) if self.noise_mv else 0.0
-        return int(diff + (self.offset_mv + noise) / self.unit_mv > 0)
+    def threshold_mv(self, common_mode):
+        if not self.thresholds:
+            return np.zeros_like(common_mode)
+        levels, values = zip(*self.thresholds)
+        return np.interp(common_mode, levels, values)
 
-    def decisions(self, vin, table, offset_code, test=None):
-        """Eleven decisions for one conversion, with the controller's steps.
+    def bend_units(self, vin):
+        if not self.bend:
+            return np.zeros_like(vin)
+        levels, values = zip(*self.bend)
+        return np.interp(vin, levels, values)
+
+    def noise(self, sigma_mv, count):
+        if not sigma_mv:
+            return np.zeros(count)
+        return self.rng.normal(0.0, sigma_mv, count)
+
+    def decide(self, p, n):
+        common_mode = (p + n) / 2 * self.unit_mv / 1000.0
+        overdrive = ((p - n) * self.unit_mv + self.offset_mv + self.noise(self.noise_mv, len(p))
+                     - self.threshold_mv(common_mode))
+        return (overdrive > 0).astype(int)
+
+    def convert(self, vin, table, offset_code, test=None):
+        """Eleven decisions of a conversion at each input, one row each.
 
         In test mode both plates sample ground, and Dp1..Dp4 rise with the
-        shift, so vin is ignored.
+        shift, so vin only sets the number of conversions.
         """
+        vin = np.atleast_1d(np.asarray(vin, dtype=float))
+        count = len(vin)
+        lowered = np.full(count, bool(test and test.lower))
         if test:
-            diff = sum(self.down[:TEST_SHIFT_STEPS]) - self.lifted_shift(offset_code)
+            first = 1 if test.lower else 0
+            p = np.full(count, float(sum(self.down[first:TEST_SHIFT_STEPS])))
         else:
-            diff = self.units(vin) - self.lifted_shift(offset_code)
+            p = self.units(vin) + self.bend_units(vin)
+        p = p + self.noise(self.sampled_noise_mv, count) / self.unit_mv
+        n = np.full(count, float(self.lifted_shift(offset_code)))
+        if test and test.lower:
+            n -= self.up[0]
 
-        decisions = []
+        decisions = np.zeros((count, DECISIONS), dtype=int)
+        running = np.full(count, mid_scale(table))
+        unsettled = np.zeros(count)
         for step in range(1, STEPS + 1):
-            decision = self.decide(diff)
-            decisions.append(decision)
+            decisions[:, step - 1] = self.decide(p - unsettled, n)
             if test and step < test.bit:
                 continue
-            high = test.force if test and step == test.bit else decision
-            diff += -self.down[step - 1] if high else self.up[step - 1]
+            high = np.full(count, test.force) if test and step == test.bit else decisions[:, step - 1]
+
+            # a step down lowers P; a step up raises P, or lowers N at steps 1 and 3
+            p_move = np.where(high == 1, -self.down[step - 1],
+                              0.0 if step in DOWN_N_STEPS else self.up[step - 1])
+            n_move = np.where(high == 1, 0.0, -self.up[step - 1] if step in DOWN_N_STEPS else 0.0)
+            p += p_move
+            n += n_move
+            unsettled = self.settle[step - 1] * (p_move - n_move)
+            if step == 1:
+                lowered |= high == 0
+
+            if step <= FINE_STEP:
+                weight = np.where(lowered, table[LOWER_W3], table[2]) if step == 3 else table[step - 1]
+                running += np.where(decisions[:, step - 1] == 1, weight, -weight)
             if step == FINE_STEP:
-                partial = decisions + [0] * (STEPS + 1 - len(decisions))
-                diff += self.fine * fine_code(partial, table, test)
-        decisions.append(self.decide(diff))
+                p += self.fine * (test.dither if test else running % EIGHTHS)
+        decisions[:, STEPS] = self.decide(p - unsettled, n)
         return decisions
+
+    def decisions(self, vin, table, offset_code, test=None):
+        return [int(decision) for decision in self.convert([vin], table, offset_code, test)[0]]
 
     def code(self, vin, table, offset_code):
         return output_code(self.decisions(vin, table, offset_code), table)
+
+    def codes(self, vin, table, offset_code):
+        return np.array([output_code(list(row), table)
+                         for row in self.convert(vin, table, offset_code)])
 
     def with_weights(self, down, up):
         return replace(self, down=tuple(down), up=tuple(up))
 
 
-def table_from_units(units_w1_to_w5, low=NOMINAL_UNITS[5:]):
-    """Weight table in eighths: W1..W5 from a trim, W6..W10 fixed in logic."""
-    eighths = [int(round(EIGHTHS * weight)) for weight in units_w1_to_w5]
-    return tuple(eighths) + tuple(EIGHTHS * weight for weight in low)
+# the model's trim: the transistors' dither codes, each repeated so that the
+# comparator's noise averages out as it would over a longer test
+TRIM_DITHERS = (0, 2, 4, 6)
+TRIM_REPEATS = 8
+OFFSET_REPEATS = 16
+
+
+def test_records(core, settings, table, offset):
+    records = []
+    for number, setting in enumerate(settings):
+        decisions = tuple(int(value) for value in core.convert([0.0], table, offset, setting)[0])
+        records.append(Record(number, setting, decisions, output_code(list(decisions), table, setting)))
+    return records
+
+
+def trim(core, table, lift, present=32):
+    """Offset code, then W1..W5, from the model's own test-mode conversions.
+
+    As on the transistors, the weights are measured at the centred offset
+    code, and the code that is returned is lifted.
+    """
+    settings = [Setting(dither=dither) for dither in TRIM_DITHERS] * (OFFSET_REPEATS // len(TRIM_DITHERS))
+    offset = offset_code(test_records(core, settings, table, present), table, present)
+    residue = mean_residue(test_records(core, settings, table, offset), table)
+    sequence = weight_sequence(dithers=TRIM_DITHERS, repeats=TRIM_REPEATS)
+    trimmed = extract_weights(test_records(core, sequence, table, offset), table)
+    return trimmed, lifted_code(offset, lift), residue
+
+
+@dataclass(frozen=True)
+class Blocks:
+    """What the block runs at one corner and sample give the model."""
+
+    groups: dict          # (cell, net) -> farads between the array's top plate and that net
+    unit_f: float         # one 1 x 1 um MIM unit at this corner
+    plate_f: float        # P plate's capacitance seen from the input, every load on it
+    fine_half_units: float
+    settle_units: dict    # step -> error 31 ns after it, in units of the settle bench
+    offsets_mv: tuple     # (common mode in V, input-referred offset in mV)
+    noise_uv: float       # comparator, .noise estimate
+    bend_lsb: tuple       # (input in V, bend in LSB of Vref / 1024)
+    temp_c: float
+    vref: float
+
+
+def group(groups, cell, net):
+    try:
+        return groups[(cell, net)]
+    except KeyError:
+        raise ValueError(f"the netlist has no group {net} on {cell}") from None
+
+
+def mismatched(groups, unit_f, seed):
+    """Each group with the kit's MIM mismatch, one draw a unit, summed."""
+    if seed is None:
+        return dict(groups)
+    rng = np.random.default_rng(seed)
+    counts = {("cdac_p", f"p{net}"): units for net, units in P_GROUPS if net != "vss"}
+    counts |= {("cdac_n", f"n{net}"): units for net, units in N_GROUPS if net != "vss"}
+    counts[("cdac_p", "vss")] = FIXED_P_UNITS
+    counts[("cdac_n", "vss")] = FIXED_N_UNITS
+    result = dict(groups)
+    for key, units in sorted(counts.items()):
+        farads = group(groups, *key)
+        sigma = MIM_MISMATCH_UNIT * unit_f * np.sqrt(units)
+        result[key] = farads + rng.normal(0.0, sigma)
+    return result
+
+
+def core_from_blocks(blocks, seed=None, noise_seed=1):
+    """The model of one converter from its block runs.
+
+    A unit Cu is the mean capacitance a unit of the ten steps' groups, as in
+    the controller's fixed weights. The N plate holds the same loads beside
+    its array as the P plate does.
+    """
+    groups = mismatched(blocks.groups, blocks.unit_f, seed)
+    side_p = sum(farads for (cell, _), farads in groups.items() if cell == "cdac_p")
+    side_n = sum(farads for (cell, _), farads in groups.items() if cell == "cdac_n")
+    plate_p = blocks.plate_f
+    plate_n = plate_p - side_p + side_n
+    to_p = plate_p / plate_n
+
+    down = [group(groups, "cdac_p", f"pdp{step}") for step in range(1, STEPS + 1)]
+    up = [group(groups, "cdac_n", f"ndn{step}") * to_p if step in DOWN_N_STEPS
+          else group(groups, "cdac_p", f"pup{step}") for step in range(1, STEPS + 1)]
+    unit = sum(down + up) / 2 / sum(NOMINAL_UNITS)
+    shift = group(groups, "cdac_n", "ns") * to_p / unit
+    trim_groups = tuple(group(groups, "cdac_n", f"nt{bit}") * to_p / unit
+                        for bit in range(len(TRIM_UNITS)))
+
+    # the settle bench's unit is step 1's move over its nominal count
+    settle_unit = down[0] / unit / NOMINAL_UNITS[0]
+    settle = [blocks.settle_units[1] / NOMINAL_UNITS[0]]
+    settle += [blocks.settle_units[2] / NOMINAL_UNITS[1]] * (STEPS - 2)
+    settle += [blocks.settle_units[STEPS] / NOMINAL_UNITS[STEPS - 1]]
+
+    ct_units = plate_p / unit
+    lsb_units = ct_units / 1024
+    kelvin = blocks.temp_c + 273.15
+    sampled_noise_v = np.sqrt(BOLTZMANN * kelvin / plate_p + BOLTZMANN * kelvin / plate_n)
+
+    return Core(
+        down=tuple(farads / unit for farads in down),
+        up=tuple(farads / unit for farads in up),
+        shift=shift,
+        trim=trim_groups,
+        fine=blocks.fine_half_units / 4 * settle_unit,
+        ct_units=ct_units,
+        vref=blocks.vref,
+        noise_mv=blocks.noise_uv / 1000.0,
+        thresholds=tuple(blocks.offsets_mv),
+        bend=tuple((volts, lsb * lsb_units) for volts, lsb in blocks.bend_lsb),
+        settle=tuple(settle),
+        sampled_noise_mv=1000.0 * sampled_noise_v,
+        seed=noise_seed,
+    )

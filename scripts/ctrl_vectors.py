@@ -10,18 +10,25 @@ SEED = 20260
 CASES_PER_TABLE = 70
 ALTERNATE_LOW_WEIGHTS = (101, 53, 30, 15, 9)
 
-NOMINAL_TRIM = (code.NOMINAL_WEIGHTS[:5], code.OFFSET_MID)
+TRIMMED = (0, 1, 2, 3, 4, code.LOWER_W3)
+NOMINAL_TRIM = (tuple(code.NOMINAL_WEIGHTS[index] for index in TRIMMED), code.OFFSET_MID)
 
 
 def trim_tables(rng):
+    """Trimmed weights W1..W5 and W3 lowered, with an offset code."""
     tables = [NOMINAL_TRIM]
     for _ in range(2):
-        weights = tuple(weight + rng.randint(-61, 61) for weight in code.NOMINAL_WEIGHTS[:5])
+        weights = tuple(weight + rng.randint(-61, 61) for weight in NOMINAL_TRIM[0])
         tables.append((weights, rng.randint(0, 63)))
-    tables.append(((4095,) * 5, 63))
-    tables.append(((0,) * 5, 0))
-    tables.append(((4095, 0, 4095, 0, 4095), 21))
+    tables.append(((4095,) * 6, 63))
+    tables.append(((0,) * 6, 0))
+    tables.append(((4095, 0, 4095, 0, 4095, 0), 21))
     return tables
+
+
+def table(trimmed, low):
+    """The controller's table: W1..W5 trimmed, W6..W10 fixed, then W3 lowered."""
+    return tuple(trimmed[:5]) + tuple(low) + (trimmed[5],)
 
 
 def pack(levels):
@@ -37,7 +44,10 @@ def dac_levels(decisions, test):
     sampling = pack(dp)
     if test:
         dp[:4] = [1] * 4
-    shifted = pack(dp)
+    if test and test.lower:
+        dp[0] = 0
+        up[0] = 1
+    shifted = (pack(dp), pack(up))
 
     steps = []
     for step in range(1, code.STEPS + 1):
@@ -54,14 +64,15 @@ def dac_levels(decisions, test):
 
 def line(decisions, trim, test):
     weights, offset = trim
-    full = tuple(weights) + code.NOMINAL_WEIGHTS[5:]
-    alternate = tuple(weights) + ALTERNATE_LOW_WEIGHTS
+    full = table(weights, code.NOMINAL_WEIGHTS[5:code.STEPS])
+    alternate = table(weights, ALTERNATE_LOW_WEIGHTS)
     sampling, shifted, steps = dac_levels(decisions, test)
     fields = [
         int(test is not None),
         test.bit if test else 0,
         test.force if test else 0,
         test.dither if test else 0,
+        test.lower if test else 0,
         *weights,
         offset,
         f"{pack(decisions):03x}",
@@ -70,7 +81,8 @@ def line(decisions, trim, test):
         code.output_code(decisions, alternate, test),
         code.fine_code(decisions, alternate, test),
         f"{sampling:03x}",
-        f"{shifted:03x}",
+        f"{shifted[0]:03x}",
+        f"{shifted[1]:03x}",
         *(f"{dp:03x}" for dp, _ in steps),
         *(f"{up:03x}" for _, up in steps),
     ]
@@ -98,6 +110,9 @@ def cases(rng):
             decisions = [rng.randint(0, 1) for _ in range(code.DECISIONS)]
             setting = code.Setting(rng.randint(0, 5), rng.randint(0, 1), rng.randint(0, 7))
             yield decisions, trim, setting
+        for bit in range(code.STEPS + 1):
+            decisions = [rng.randint(0, 1) for _ in range(code.DECISIONS)]
+            yield decisions, trim, code.Setting(bit, rng.randint(0, 1), rng.randint(0, 7), lower=1)
 
 
 def main():
@@ -107,8 +122,9 @@ def main():
 
     rng = random.Random(SEED)
     lines = [
-        "# test_en test_bit test_force test_dither trim_weight1..5 trim_offset raw"
-        " code fine code_alt fine_alt dp_sample dp_shift dp_step1..10 up_step1..10",
+        "# test_en test_bit test_force test_dither test_lower trim_weight1..5 trim_weight3_lower"
+        " trim_offset raw code fine code_alt fine_alt dp_sample dp_shift up_shift dp_step1..10"
+        " up_step1..10",
         "# code_alt and fine_alt are for W6..W10 = " + " ".join(map(str, ALTERNATE_LOW_WEIGHTS)),
     ]
     lines += [line(*case) for case in cases(rng)]

@@ -3,7 +3,7 @@ from collections import Counter
 import numpy as np
 import pytest
 
-from radix_sar.code import (NOMINAL_UNITS, NOMINAL_WEIGHTS, Setting, accumulate,
+from radix_sar.code import (LOWER_W3, NOMINAL_UNITS, NOMINAL_WEIGHTS, Setting, accumulate,
                             fine_code, output_code, residue)
 from radix_sar.arrays import BALANCED_TRIM
 from radix_sar.model import Core
@@ -77,3 +77,22 @@ def test_bad_setting_fails():
         Setting(bit=11)
     with pytest.raises(ValueError):
         Setting(dither=8)
+
+
+# a whole unit, because the fine sub-DAC takes a fraction out of the sum
+@pytest.mark.parametrize("first, third, change", [(0, 1, 8), (0, 0, -8), (1, 1, 0), (1, 0, 0)])
+def test_lowered_step3_weight_only_after_step1_low(first, third, change):
+    table = list(NOMINAL_WEIGHTS)
+    table[LOWER_W3] += 8
+    decisions = [first, 1, third, 0, 1, 1, 0, 1, 0, 0, 1]
+    assert accumulate(decisions, tuple(table)) - accumulate(decisions, NOMINAL_WEIGHTS) == change
+
+
+@pytest.mark.parametrize("setting, change", [
+    (Setting(1, 0, 3), 5), (Setting(1, 1, 3), 0), (Setting(2, 1, 3, lower=1), 5),
+    (Setting(2, 1, 3), 0), (Setting(3, 1, 3, lower=1), 0)])
+def test_lowered_step3_weight_in_test_mode(setting, change):
+    table = list(NOMINAL_WEIGHTS)
+    table[LOWER_W3] += 5
+    decisions = [0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
+    assert accumulate(decisions, tuple(table), setting) - accumulate(decisions, NOMINAL_WEIGHTS, setting) == change

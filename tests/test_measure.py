@@ -147,11 +147,11 @@ def array_netlist():
 
 def test_array_weights_known_answer():
     weights = capacitance_weights(array_groups(array_netlist()))
-    # the p side holds 922 units under its top plate, the n side 931
-    assert weights[0] == pytest.approx((280 / 922 + 280 / 931) / 2)
-    assert weights[1] == pytest.approx(150 / 922)
-    assert weights[2] == pytest.approx((80 / 922 + 80 / 931) / 2)
-    assert weights[9] == pytest.approx(1 / 922)
+    # the p side holds 916 units under its top plate, the n side 928
+    assert weights[0] == pytest.approx((280 / 916 + 280 / 928) / 2)
+    assert weights[1] == pytest.approx(150 / 916)
+    assert weights[2] == pytest.approx((80 / 916 + 80 / 928) / 2)
+    assert weights[9] == pytest.approx(1 / 916)
 
 
 def test_array_weights_see_a_short_group():
@@ -162,7 +162,7 @@ def test_array_weights_see_a_short_group():
     shorter = "\n".join(line for line in lines if line not in dropped)
     nominal = capacitance_weights(array_groups(netlist))
     short = capacitance_weights(array_groups(shorter))
-    assert short[0] == pytest.approx((277 / 919 + 280 / 931) / 2)
+    assert short[0] == pytest.approx((277 / 913 + 280 / 928) / 2)
     assert short[0] < nominal[0]
     assert short[1] > nominal[1]
 
@@ -262,13 +262,13 @@ def test_extracted_missing_side_fails():
 
 def test_array_weight_errors_known_answer():
     groups = array_groups(array_netlist())
-    # the n side's 931 units against the p side's 922 make the steps with a
-    # half on the n side (1 and 3) 0.48 % lighter than the others
-    assert array_weight_errors(groups) == pytest.approx([-0.194, 0.289, -0.194, 0.289], abs=0.002)
+    # the n side's 928 units against the p side's 916 make the steps with a
+    # half on the n side (1 and 3) 0.65 % lighter than the others
+    assert array_weight_errors(groups) == pytest.approx([-0.261, 0.388, -0.261, 0.388], abs=0.002)
 
-    # with 9 units less on the n side's fixed group both sides hold 922
+    # with 12 units less on the n side's fixed group both sides hold 916
     balanced = dict(groups)
-    balanced[("cdac_n", "vss")] -= 9 * UNIT_F
+    balanced[("cdac_n", "vss")] -= 12 * UNIT_F
     assert array_weight_errors(balanced) == pytest.approx([0.0, 0.0, 0.0, 0.0], abs=1e-6)
     assert array_eighths(balanced)[5:] == pytest.approx([96, 56, 32, 16, 8], abs=0.001)
 

@@ -4,9 +4,10 @@
 *   + sim_args=["$ROOT/build/sar_ctrl_cosim.vvp" "+trim:trim.txt" "+tests:tests.txt"]
 * ngspice lowers the case of every sim_args string. signoff links the .vvp
 * into the run folder, so the data files are named relative to that folder.
-* The trim file holds one line, trim_weight1 to trim_weight5 and trim_offset.
-* The test file holds test_en, test_bit, test_force and test_dither, one line
-* a conversion, and its last line holds. Lines that start with # are skipped.
+* The trim file holds one line, trim_weight1 to trim_weight5,
+* trim_weight3_lower and trim_offset. The test file holds test_en, test_bit,
+* test_force, test_dither and test_lower, one line a conversion, and its last
+* line holds. Lines that start with # are skipped.
 * Without these files the weights are nominal, the offset code is 32 and every
 * conversion is in normal mode.
 

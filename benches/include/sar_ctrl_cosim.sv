@@ -27,14 +27,16 @@ module sar_ctrl_cosim #(
     logic [3:0]  test_bit = 4'd0;
     logic        test_force = 1'b0;
     logic [2:0]  test_dither = 3'd0;
+    logic        test_lower = 1'b0;
     logic [11:0] trim_weight1 = 12'd2240;
     logic [11:0] trim_weight2 = 12'd1200;
     logic [11:0] trim_weight3 = 12'd640;
     logic [11:0] trim_weight4 = 12'd344;
     logic [11:0] trim_weight5 = 12'd184;
+    logic [11:0] trim_weight3_lower = 12'd640;
     logic [5:0]  trim_offset = 6'd32;
 
-    logic [8:0] schedule [MAX_CONVERSIONS];
+    logic [9:0] schedule [MAX_CONVERSIONS];
     int         schedule_length = 0;
 
     // ngspice takes '=' in sim_args for a parameter, so the plusargs use ':'
@@ -44,7 +46,7 @@ module sar_ctrl_cosim #(
         if ($value$plusargs("trim:%s", path)) read_trim(path);
         if ($value$plusargs("tests:%s", path)) begin
             read_schedule(path);
-            {test_en, test_bit, test_force, test_dither} = schedule[0];
+            {test_en, test_bit, test_force, test_dither, test_lower} = schedule[0];
         end
     end
 
@@ -68,7 +70,7 @@ module sar_ctrl_cosim #(
         int    file;
         int    found;
         int    lines = 0;
-        int    value [6];
+        int    value [7];
         string text;
         string extra;
 
@@ -77,13 +79,13 @@ module sar_ctrl_cosim #(
         while ($fgets(text, file) != 0) begin
             if (!data_line(text)) continue;
             lines++;
-            found = $sscanf(text, "%d %d %d %d %d %d %s",
-                            value[0], value[1], value[2], value[3], value[4], value[5], extra);
-            if (found != 6) reject($sformatf("%s needs six numbers on a line, not %0d", path, found));
-            for (int index = 0; index < 5; index++)
+            found = $sscanf(text, "%d %d %d %d %d %d %d %s",
+                            value[0], value[1], value[2], value[3], value[4], value[5], value[6], extra);
+            if (found != 7) reject($sformatf("%s needs seven numbers on a line, not %0d", path, found));
+            for (int index = 0; index < 6; index++)
                 if (value[index] < 0 || value[index] > 4095)
                     reject($sformatf("%s: weight %0d outside 0..4095", path, value[index]));
-            if (value[5] < 0 || value[5] > 63) reject($sformatf("%s: offset %0d outside 0..63", path, value[5]));
+            if (value[6] < 0 || value[6] > 63) reject($sformatf("%s: offset %0d outside 0..63", path, value[6]));
         end
         $fclose(file);
         if (lines != 1) reject($sformatf("%s holds %0d lines of trim, not one", path, lines));
@@ -92,13 +94,14 @@ module sar_ctrl_cosim #(
         trim_weight3 = value[2];
         trim_weight4 = value[3];
         trim_weight5 = value[4];
-        trim_offset = value[5];
+        trim_weight3_lower = value[5];
+        trim_offset = value[6];
     endtask
 
     task automatic read_schedule(input string path);
         int    file;
         int    found;
-        int    value [4];
+        int    value [5];
         string text;
         string extra;
 
@@ -106,14 +109,14 @@ module sar_ctrl_cosim #(
         if (file == 0) reject($sformatf("cannot open test file %s", path));
         while ($fgets(text, file) != 0) begin
             if (!data_line(text)) continue;
-            found = $sscanf(text, "%d %d %d %d %s", value[0], value[1], value[2], value[3], extra);
-            if (found != 4) reject($sformatf("%s line %0d has %0d numbers, not four", path, schedule_length + 1, found));
+            found = $sscanf(text, "%d %d %d %d %d %s", value[0], value[1], value[2], value[3], value[4], extra);
+            if (found != 5) reject($sformatf("%s line %0d has %0d numbers, not five", path, schedule_length + 1, found));
             if (value[0] < 0 || value[0] > 1 || value[1] < 0 || value[1] > 10 || value[2] < 0 || value[2] > 1
-                    || value[3] < 0 || value[3] > 7)
-                reject($sformatf("%s line %0d: %0d %0d %0d %0d is no test setting", path,
-                       schedule_length + 1, value[0], value[1], value[2], value[3]));
+                    || value[3] < 0 || value[3] > 7 || value[4] < 0 || value[4] > 1)
+                reject($sformatf("%s line %0d: %0d %0d %0d %0d %0d is no test setting", path,
+                       schedule_length + 1, value[0], value[1], value[2], value[3], value[4]));
             if (schedule_length == MAX_CONVERSIONS) reject($sformatf("%s is too long", path));
-            schedule[schedule_length] = {value[0][0], value[1][3:0], value[2][0], value[3][2:0]};
+            schedule[schedule_length] = {value[0][0], value[1][3:0], value[2][0], value[3][2:0], value[4][0]};
             schedule_length++;
         end
         $fclose(file);
@@ -132,8 +135,9 @@ module sar_ctrl_cosim #(
     wire        eoc;
 
     sar_ctrl #(.W6(W6), .W7(W7), .W8(W8), .W9(W9), .W10(W10)) controller (
-        .clk, .rst_n, .decision, .test_en, .test_bit, .test_force, .test_dither,
-        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5, .trim_offset,
+        .clk, .rst_n, .decision, .test_en, .test_bit, .test_force, .test_dither, .test_lower,
+        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5,
+        .trim_weight3_lower, .trim_offset,
         .sample_p, .sample_t, .sample_n, .dp, .up, .shift, .trim, .fine, .cmp_en, .code, .raw, .eoc
     );
 
@@ -144,14 +148,14 @@ module sar_ctrl_cosim #(
     // set half a cycle after the controller has sampled the current one
     int conversion = 0;
 
-    logic [8:0] applied [2];
+    logic [9:0] applied [2];
 
     always @(posedge sample_n) begin
-        applied[conversion % 2] = {test_en, test_bit, test_force, test_dither};
+        applied[conversion % 2] = {test_en, test_bit, test_force, test_dither, test_lower};
         conversion++;
         @(negedge clk);
         if (schedule_length > 0)
-            {test_en, test_bit, test_force, test_dither} =
+            {test_en, test_bit, test_force, test_dither, test_lower} =
                 schedule[conversion < schedule_length ? conversion : schedule_length - 1];
     end
 
@@ -169,7 +173,7 @@ module sar_ctrl_cosim #(
     end
 
     always @(posedge eoc) if (records != 0) begin
-        logic [8:0] setting;
+        logic [9:0] setting;
         string      decisions;
 
         #1;
@@ -177,8 +181,8 @@ module sar_ctrl_cosim #(
         decisions = "";
         for (int index = 0; index <= 10; index++)
             decisions = {decisions, raw[index] === 1'b1 ? "1" : raw[index] === 1'b0 ? "0" : "x"};
-        $fdisplay(records, "conversion %0d test %0d bit %0d force %0d dither %0d raw %s code %0d",
-                  conversion - 1, setting[8], setting[7:4], setting[3], setting[2:0],
+        $fdisplay(records, "conversion %0d test %0d bit %0d force %0d dither %0d lower %0d raw %s code %0d",
+                  conversion - 1, setting[9], setting[8:5], setting[4], setting[3:1], setting[0],
                   decisions, code);
         $fflush(records);
     end

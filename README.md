@@ -22,14 +22,18 @@ kit's standard cells at transistor level.
                                                                              │ DAC controls, sample
  top_p, top_n ──► plate_isolation ──► strongarm ──► sr_latch ──► decision ──► sar_ctrl ──► code[9:0], eoc, raw[10:0]
  clk ──► clock_buffer ──► clk, gated comparator clock                          ▲
- vref ──► ref_decap ──► supply of both driver sets                             └── trim_weight1..5, trim_offset, test_*
+ vref ──► ref_decap ──► supply of both driver sets                             └── trim_weight1..5, trim_weight3_lower, trim_offset, test_*
 ```
 
 plate_isolation holds the comparator's gates at gnd_sense while the plates
 sample and joins them to the plates 31 ns after the switches open, so that
 the gates' charge at the input stays out of the sampled charge. The input
 reservoir (two kit MIM units) takes part of the switch's channel charge at
-turn-off.
+turn-off. The controller holds a sixth trimmed weight, W3 lowered, which it
+adds at step 3 whenever step 1 has lowered the N plate, because the
+comparator's offset moves with common mode; test mode measures it with
+both plates started near 0.33 V. The pins, timing and calibration are in
+`doc/datasheet.md`.
 
 The two capacitor arrays are drawn by `scripts/draw_cdac.py` (one
 1 x 1 um MIM unit a grid site, a ring of dummies, the four largest steps
@@ -119,9 +123,10 @@ off. SIGNOFF OPEN means that everything that failed stands in
 | spice/ | one analog block a file; `cdac_p` and `cdac_n` are typed out by `scripts/gen_cdac.py` |
 | rtl/ | the controller `sar_ctrl.sv` |
 | benches/ | ngspice decks, one a bench, and the d_cosim wrapper |
-| radix_sar/ | code arithmetic, weight extraction and trim, measurements, bench drivers |
-| scripts/ | the arrays' netlist writer, drawing script (GDS to `build/layout/`, never committed) and pictures, the crossings table |
+| radix_sar/ | code arithmetic, weight extraction and trim, the behavioural model and its block runs, measurements, bench drivers, the flow's report reader |
+| flow/ | the controller's OpenROAD flow script, its config.mk and SDC, the activity testbench and the final timing and power script |
+| scripts/ | the arrays' netlist writer, drawing script (GDS to `build/layout/`, never committed) and pictures, the crossings table, the model's long records and the datasheet's plots |
 | tests/ | pytest cases, test inputs in cases/, planted faults in faults/ |
 | signoff/ | the configurations (`adc.toml`, `cdac.toml`), the locked limits and the pending list |
 | crossings/ | the crossing corners, kept outside signoff/ so that CI does not run them |
-| doc/ | design review table, design notes, crossings table, the arrays' pictures |
+| doc/ | datasheet, design review table, design notes, crossings table, the model's records, plots |

@@ -145,6 +145,33 @@ against 219 ns of tracking. The untrimmed converter now reads 17.3, 27.3 and
 17.3 LSB off (convert bench), since the input it is compared with no longer
 sags under the kick.
 
+**The PMOS channel's knee.** With the comparator isolated and the input
+reservoir in place, the sampled charge still bent by 1.35, 0.45 and 1.60 LSB
+(tt, ss_cold, ff_hot; pedestal bench, extracted arrays), and the model put
+the SNDR at 55.5 and 54.8 dB at tt and ff_hot against 57 dB. The curve has a
+knee near 0.65 V: the PMOS channel only forms above its threshold, and about
+half of its charge lands on the plate at turn-off. The dummy only moves the
+held voltage (without it the charge bend is 1.32 LSB at tt, the held bend
+1.12 LSB), and a PMOS half as wide halves the bend (0.63 LSB) but not the
+on-resistance at ss_cold. A standard-Vt PMOS at l 0.15 um has a dead band
+(53 to 78 kohm at ss_cold), and delaying the NMOS gate by 3.5 or 10 ns made
+the bend worse (1.47 and 1.85 LSB, scratch runs). The switch now carries a
+knee compensation: an LVT NMOS (w 1 um, l 1.8 um) with both ends on the
+plate, held in inversion while the switch tracks by a gate bias of one PMOS
+and one NMOS threshold above vss, so that its channel empties near the input
+at which the PMOS channel appears and its concave charge cancels the PMOS's
+convex one. An internal inverter releases its gate only after the switch
+has opened, so its charge stays on the plate. The bias is fed from vdd
+through a long PMOS, because drawing it from the switch's gate drive raised
+the on-resistance at ss_cold by 100 ohm. The test switch carries the same
+devices, so that both leave the same pedestal at 0 V (within 0.02 mV at
+every corner). The charge bend is 0.35, 0.36 and 0.36 LSB (tt, ss_cold,
+ff_hot; pedestal bench, extracted arrays), on-resistance 2349 ohm at
+ss_cold, droop 0.177 and 0.195 LSB (one switch, P plate) at ff_hot, and the
+analog power at tt rose from 23.9 to 26.4 uW (single-bench runs). Among
+21 variants, a knee device of 1 x 1.8 um balanced ss_cold, where it
+overcorrects, against tt and ff_hot.
+
 ## DAC arrays, drivers and reference
 
 **1.2 V clamped at code 1023 again.** With the larger comparator pair, the
@@ -335,6 +362,16 @@ test_weights row (within 1 LSB of the capacitance), so test_weights also
 runs with two fixed-seed mismatch samples at tt as the project's row
 test_weights_mismatch. The model's dnl row, once built, judges DNL.
 
+**Weights measured before the lift.** The trim lifts the offset code by
+4 units so that 0 V reads above code 0, and the weights used to be measured
+at the lifted code. A residue of 4 units puts the forced-high case of bit 5
+at 27 units, past the range of the steps below it, and the error doubled at
+each bit above: the noise-free model of an ideal array trimmed W5 to 22.625
+and W1 to 277 units, where both should be whole. The weights are now
+measured at the centred code and the lift is applied to the code that is
+written out, on the transistors and in the model alike. The same model
+then trims an ideal array exactly.
+
 ## Linearity after trim
 
 The dc_linearity row (trimmed codes at eight inputs within 2 LSB of the line
@@ -392,6 +429,56 @@ eight rounded codes. The next attempt had to take the comparator's gate
 charge out of the sampled charge (for example by holding the gates apart from
 the plate while it samples) and cancel the NMOS channel charge as well as the
 PMOS's.
+
+## Behavioural model
+
+The model (`radix_sar/model.py`) converts in units of one MIM unit on the
+P plate. Its parameters come from block runs that the model bench makes at
+the same corner and mismatch sample: a 1 x 1 um MIM unit's capacitance
+(mim_unit deck), the arrays' groups from the extracted netlist, the P plate's
+capacitance and the bend of its sampled charge (pedestal bench), the
+settling error of steps 1, 2 and 10 and the fine half step (dac_settle),
+the comparator's offset at six common modes from 0.2 to 0.7 V
+(comparator_offset, with that sample's mismatch) and its noise (the .noise
+estimate of comparator_noise). kT/C of both plates is taken from their
+capacitance. The MIM mismatch is drawn per group from the kit's own term for
+cap_mim_m3_1 (2.8 % of a 1 x 1 um unit, one sigma), seeded by the sample.
+
+**The kit's MIM unit.** The first model read the arrays with the nominal
+unit of 2.76 fF, while the kit's model gives 2.645 fF at tt (1.90 fF with
+low capacitors). Its gain came out 3.8 % below the transistors' at the dc
+bench's levels. The bench now measures the unit at each corner and scales
+every MIM device of the netlist by it.
+
+**Offset against common mode.** With mismatch the comparator's offset moves
+with common mode by 1.29 mV rms between 0.2 and 0.6 V (30 samples at tt),
+and bends: one sample moved by 2.8 mV between 0.2 and 0.4 V and by 1.0 mV
+between 0.4 and 0.6 V. Step 3 lowers the N plate by Dn3, about 0.1 V, and
+after a low first decision it does so near 0.25 V, where test mode never
+measures it. The model put the DNL of that sample at 0.87 LSB at tt and of
+another at 0.79 LSB at ff_hot, both at step 3's transitions in the lower
+half of the range. Scratch copies of the comparator (comparator_offset at
+tt, 30 samples; rms change from 0.2 to 0.6 V, rms bend, resolve time at
+ss_cold and 0.7 V against 10 ns):
+
+| change | change over 0.2 to 0.6 V | bend | resolve |
+|---|---|---|---|
+| as built | 1.29 mV | 0.30 mV | 8.0 ns |
+| cross-coupled pair at l 0.5 um | 16.7 mV | 5.3 mV | not run |
+| cross-coupled pair twice as wide | 1.14 mV | 0.26 mV | not run |
+| integration caps 72 fF | 0.87 mV | 0.20 mV | not run |
+| integration caps 128 fF | 0.67 mV | 0.15 mV | 22.5 ns |
+| integration caps 72 fF, cross-coupled pair twice as wide | 0.77 mV | 0.18 mV | 15.1 ns |
+
+None halves the bend within the resolve time. The controller instead holds
+a sixth trimmed weight, W3 lowered, which it adds at step 3 whenever step 1
+has lowered the N plate. Test mode measures it with a lowered start: Dp1
+stays at ground and Dn1 falls with the shift, so both plates start near
+0.33 V, and bit 3 is forced as usual. With it the model bench at tt gave
+0.19 to 0.42 LSB over its eight samples (0.29 LSB for the sample that had
+read 0.87), and a scratch run of the model on the ff_hot block runs at most
+0.42 LSB (0.79 before); `signoff sim signoff/adc.toml model`, extracted
+arrays.
 
 ## Simulation time
 
