@@ -59,15 +59,16 @@ crossings: build
 
 # records on the model, rebuilt from the block runs of the last sign-off run
 RUN ?= build/signoff/adc
+LABEL ?= $(RUN)
 
 linearity:
-	$(PYTHON) scripts/model_records.py linearity $(RUN) doc/linearity.md
+	$(PYTHON) scripts/model_records.py linearity $(RUN) doc/linearity.md --label "$(LABEL)"
 
 spectrum:
-	$(PYTHON) scripts/model_records.py spectrum $(RUN) doc/spectrum.md
+	$(PYTHON) scripts/model_records.py spectrum $(RUN) doc/spectrum.md --label "$(LABEL)"
 
 plots:
-	$(PYTHON) scripts/model_records.py plots $(RUN) doc
+	$(PYTHON) scripts/model_records.py plots $(RUN) doc --label "$(LABEL)"
 
 flow: build
 	bash flow/run_flow.sh
@@ -76,9 +77,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the trim, dc and threshold benches each run four to six simulations side
-# by side, so signoff keeps four benches going, not one a core: with one a
-# core about 25 simulations shared the eight cores and each ran at half speed
-SIGNOFF_JOBS ?= 4
+# by side, so signoff keeps five benches going, not one a core: with one a
+# core about 25 simulations shared the eight cores and each ran at half speed,
+# and with four the model bench's 27 short runs left cores idle
+SIGNOFF_JOBS ?= 5
 
 signoff: build
 	@for config in $(CONFIGS); do \

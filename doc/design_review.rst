@@ -320,9 +320,11 @@ sequence.
        test mode with a lowered start. Larger comparator devices were tried
        first and are recorded in the design notes; none halved the bend
        within the resolve time.
-     - the model's dnl row; ``tests/test_extract.py`` (a threshold that
-       bends with common mode trims W3 lowered apart from W3, and the
-       codes stay even); the logic bench's lowered cases.
+     - the model's dnl row: at most 0.34, 0.36 and 0.40 LSB over eight
+       samples at tt, ss_cold and ff_hot (model bench, clean-clone CI run);
+       ``tests/test_extract.py`` (a threshold that bends with common mode
+       trims W3 lowered apart from W3, and the codes stay even); the logic
+       bench's lowered cases.
    * - M3
      - With the lowered start the P plate rises by Dp2 to Dp4 (273 units)
        and the N plate by the shift less Dn1 (about 273 units), so the
@@ -341,4 +343,30 @@ sequence.
      - The model bench measures a unit at each corner, as the mean of a
        hundred instances so that a mismatch sample's own draw stays out of
        it, and scales every MIM device of the netlist by it.
-     - the model_agreement row (dc bench).
+     - the model_agreement row (dc bench): 1.5, 1.75 and 1.5 LSB at tt,
+       ss_cold and ff_hot, not met and listed in signoff/pending.
+   * - M5
+     - The sampled charge bent by 1.35 LSB at tt and 1.60 LSB at ff_hot,
+       because the PMOS channel of the input switch forms only above its
+       threshold and half of its charge lands on the plate, and the model
+       put the SNDR at 55.5 and 54.8 dB against 57 dB.
+     - high
+     - A knee compensation in each switch: an LVT NMOS on the plate, held
+       in inversion while tracking by a bias of one PMOS and one NMOS
+       threshold, whose channel empties where the PMOS channel forms. The
+       test switch carries the same devices. The fixed group on P went from
+       78 to 72 units and the shift from 502 to 499 units, so that the
+       higher gain keeps 1.2 V below the clamp at ff_hot and the untrimmed
+       error band centred at ss_cold.
+     - pedestal bench (0.35, 0.36 and 0.36 LSB, single-bench runs); sndr:
+       59.04, 59.28 and 58.86 dB (model); dc_linearity 0.48, 0.52 and
+       0.54 LSB; range_top 988, 977 and 1011; main 20.3, 28.3 and 21.3 LSB
+       (clean-clone CI run, extracted arrays).
+   * - M6
+     - The model bench adds 27 runs of five block benches each, and a
+       planted fault on a row with eight samples a corner reruns 24 of
+       them two at a time (11.6 minutes of a 40-minute CI run).
+     - medium
+     - The model's fault is judged on sndr, which runs once a corner, and
+       signoff keeps five benches going instead of four.
+     - the CI time recorded in the README.

@@ -64,38 +64,38 @@ def sine_record(core, table, offset, samples, cycles):
     return core.codes(core.vref / 2 + amplitude * np.sin(phase), table, offset)
 
 
-def linearity(run, out):
+def linearity(run, out, label):
     lines = ["| corner | DNL (LSB) | INL (LSB) | missing codes | codes |", "|---|---|---|---|---|"]
     for corner, folder in corner_folders(run).items():
         core, table, offset = trimmed_core(folder)
         first, dnl, inl, missing = ramp_record(core, table, offset, LONG_RAMP_HITS)
         lines.append(f"| {corner} | {dnl.min():+.3f} to {dnl.max():+.3f} | {inl.min():+.3f} to "
                      f"{inl.max():+.3f} | {missing} | {first} to {first + len(dnl) - 1} |")
-    write(out, "Linearity on the model", run,
+    write(out, "Linearity on the model", label,
           f"A ramp of {LONG_RAMP_HITS} points a code over 0 to 1.2 V, after the model's "
           "own trim, at the nominal sample of each corner.", lines)
 
 
-def spectrum(run, out):
+def spectrum(run, out, label):
     lines = ["| corner | SNDR (dB) | SFDR (dB) | ENOB (bits) |", "|---|---|---|---|"]
     for corner, folder in corner_folders(run).items():
         core, table, offset = trimmed_core(folder)
         codes = sine_record(core, table, offset, LONG_SINE_SAMPLES, LONG_SINE_CYCLES)
         sndr, sfdr = sine_figures(codes, LONG_SINE_CYCLES)
         lines.append(f"| {corner} | {sndr:.2f} | {sfdr:.2f} | {(sndr - 1.76) / 6.02:.2f} |")
-    write(out, "Spectrum on the model", run,
+    write(out, "Spectrum on the model", label,
           f"A -1 dBFS sine of {LONG_SINE_CYCLES} cycles in {LONG_SINE_SAMPLES} samples at 1 MS/s "
           "(9.995 kHz), after the model's own trim, at the nominal sample of each corner.", lines)
 
 
-def write(out, title, run, about, lines):
-    text = [f"# {title}", "", f"Written by scripts/model_records.py from the block runs of {run}. "
+def write(out, title, label, about, lines):
+    text = [f"# {title}", "", f"Written by scripts/model_records.py from the block runs of {label}. "
             + about + " The figures come from the model.", ""] + lines
     Path(out).write_text("\n".join(text) + "\n")
     print("\n".join(text))
 
 
-def plots(run, doc):
+def plots(run, doc, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -127,7 +127,7 @@ def plots(run, doc):
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("power (dB of the sine)")
     axis.set_ylim(-140, 5)
-    axis.set_title("model at tt, -1 dBFS at 9.995 kHz, 65536 samples, Blackman window")
+    axis.set_title("model at tt, -1 dBFS at 9.995 kHz, 65536 samples")
     axis.grid(alpha=0.3)
     save(figure, doc / "spectrum.png")
 
@@ -165,9 +165,10 @@ def main():
     parser.add_argument("record", choices=("linearity", "spectrum", "plots"))
     parser.add_argument("run", help="sign-off run folder, such as build/signoff/adc")
     parser.add_argument("out", help="the record's file, or the folder of the plots")
+    parser.add_argument("--label", help="the run's name in the record, its folder by default")
     arguments = parser.parse_args()
     {"linearity": linearity, "spectrum": spectrum, "plots": plots}[arguments.record](
-        arguments.run, arguments.out)
+        arguments.run, arguments.out, arguments.label or arguments.run)
 
 
 if __name__ == "__main__":

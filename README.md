@@ -46,50 +46,59 @@ routes) and simulated extracted in every converter bench:
 
 ## Results
 
-Each figure names the bench that made it and whether it comes from the
-schematic, the extracted layout or the model. "Extracted arrays" means the
-transistors on the schematic with both drawn arrays extracted
-(capacitance only) in place of their schematics; the arrays are the only
-drawn part. No figure comes from the model yet.
+Each figure names whether it comes from the schematic, the extracted layout
+or the model. "Extracted arrays" means the transistors on the schematic with
+both drawn arrays extracted (capacitance only) in place of their
+schematics; the arrays are the only drawn analog part. "Model" means the
+behavioural model whose parameters come from block runs at the same corner
+and mismatch sample, on the extracted arrays.
 
 | Row | Limit | Figure | Corners | Bench | From |
 |---|---|---|---|---|---|
-| main_tt, main: untrimmed code against Vin/LSB, five DC inputs | at most 32 LSB | 16.3, 30.3, 17.3 LSB | tt, ss_cold, ff_hot | convert | extracted arrays |
-| dc_linearity: trimmed codes at eight inputs, end-point line | at most 2 LSB | 1.41, 1.18, 1.63 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
-| test_weights: worst of W1 to W4 against the extracted array | at most 1 LSB | 0.128, 0.229, 0.311 LSB | tt, ss_cold, ff_hot | weights | extracted arrays |
-| test_weights_mismatch (project's row): every fixed-seed sample | at most 1 LSB | 0.212, 0.258 LSB | tt, 2 samples | weights | extracted arrays |
-| range_top, range_bottom (project's rows): trimmed codes at 1.2 V and 0 V | at most 1022; at least 1 | 988, 975, 1015; 4, 3, 5 | tt, ss_cold, ff_hot | dc | extracted arrays |
-| gain, offset, residual_offset (reported) | none | gain -3.93, -5.20, -1.29 %; offset 18.25, 18.75, 16.75 LSB; residual 4, 3, 5 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
-| threshold_spread (project's row): comparator threshold on the floating plates, 0.2 to 0.7 V | at most 0.35 mV | 0.095, 0.099, 0.486 mV: not met at ff_hot, listed in signoff/pending | tt, ss_cold, ff_hot | threshold | extracted arrays |
+| main_tt, main: untrimmed code against Vin/LSB, five DC inputs | at most 32 LSB | 20.3, 28.3, 21.3 LSB | tt, ss_cold, ff_hot | convert | extracted arrays |
+| dc_linearity: trimmed codes at eight inputs, end-point line | at most 2 LSB | 0.48, 0.52, 0.54 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
+| test_weights: worst of W1 to W4 against the extracted array | at most 1 LSB | 0.099, 0.162, 0.278 LSB | tt, ss_cold, ff_hot | weights | extracted arrays |
+| test_weights_mismatch (project's row) | at most 1 LSB | 0.079, 0.303 LSB | tt, 2 samples | weights | extracted arrays |
+| dnl: largest DNL after the model's trim | at most 0.5 LSB | 0.34, 0.36, 0.40 LSB, worst of 8 samples | tt, ss_cold, ff_hot | model | model |
+| missing_codes | 0 | 0 in every sample | tt, ss_cold, ff_hot | model | model |
+| sndr: -1 dBFS near 10 kHz after trim | at least 57 dB | 59.04, 59.28, 58.86 dB | tt, ss_cold, ff_hot | model | model |
+| model_agreement: model against transistors at the dc levels | at most 1 LSB | 1.5, 1.75, 1.5 LSB: not met, listed in signoff/pending | tt, ss_cold, ff_hot | dc | model and extracted arrays |
+| range_top, range_bottom (project's rows) | at most 1022; at least 1 | 988, 977, 1011; 3, 3, 4 | tt, ss_cold, ff_hot | dc | extracted arrays |
+| gain, offset, residual_offset (reported) | none | gain -3.83, -4.76, -1.61 %; offset 22.75, 24.25, 21.25 LSB; residual 3, 3, 4 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
+| threshold_spread (project's row) | at most 0.35 mV | 0.127, 0.086, 0.714 mV: not met at ff_hot, listed in signoff/pending | tt, ss_cold, ff_hot | threshold | extracted arrays |
 | comparator_resolve: 0.6 mV of either sign | at most 10 ns | 5.5, 4.8, 8.0 ns at 0.15, 0.4, 0.7 V | ss_cold | comparator | schematic |
 | comparator_offset: sigma of 30 fixed-seed samples | at most 6 mV | 4.18 mV | tt | comparator_offset | schematic |
-| comparator_noise (project's row): input-referred, a .noise estimate | at most 250 uV rms | 228 uV | ff_hot | comparator_noise | schematic, estimate |
-| analog_power: supply and reference at 1 MS/s | at most 150 uW | 23.9 uW (12.9 supply, 11.0 reference) | tt | power | extracted arrays |
+| comparator_noise (project's row), a .noise estimate | at most 250 uV rms | 228 uV | ff_hot | comparator_noise | schematic, estimate |
+| analog_power: supply and reference at 1 MS/s | at most 150 uW | 26.4 uW | tt | power | extracted arrays |
+| logic_power: the routed controller at 16 MHz | at most 150 uW | 108.8 uW | typical Liberty | flow | routed layout |
+| total_power_uw (goal) | at most 150 uW | 135.3 uW | tt | power and flow | |
+| setup_slack, hold_slack: slow and fast Liberty, 5 % derate | at least 0 ns | 7.528, 0.156 ns | slow, fast | flow | routed layout |
+| route_violations: routing, antenna, DRC, electrical | 0 | 0 | | flow | routed layout |
 | switch_resistance (project's row) | at most 2.5 kohm | 2.35 kohm | ss_cold | sample_switch | schematic |
-| switch_droop, switch_droop_p_plate (project's rows): 700 ns hold | at most 0.25 LSB | 0.158, 0.181 LSB | ff_hot | sample_switch | schematic |
-| dac_settling, fine_half_step (project's rows) | at most 1 of budget; 0.45 to 0.55 unit | 0.0005 of budget; 0.506 to 0.512 unit | tt, ss_cold, ff_hot | dac_settle | extracted arrays |
-| array_weights (cdac sign-off): W1 to W4 of the drawn arrays against their unit counts | at most 1 % | 0.19 % | one netlist | arrays | extracted layout |
+| switch_droop, switch_droop_p_plate (project's rows): 700 ns hold | at most 0.25 LSB | 0.179, 0.197 LSB | ff_hot | sample_switch | schematic |
+| dac_settling, fine_half_step (project's rows) | at most 1 of budget; 0.45 to 0.55 unit | 0.0005 of budget; 0.511 to 0.520 unit | tt, ss_cold, ff_hot | dac_settle | extracted arrays |
+| array_weights (cdac sign-off): W1 to W4 of the drawn arrays against their unit counts | at most 1 % | 0.32 % | one netlist | arrays | extracted layout |
 | logic_failures, logic_unknowns: the controller in Icarus against the model's vectors | 0 | 0, 0 | none (logic) | logic | RTL |
-| dnl, missing_codes, sndr, model_agreement | see the limits | not built | | model | model |
-| logic_power, setup_slack, hold_slack, route_violations | see the limits | not built | | flow | |
+| sfdr, dnl_fine (stretch) | at least 72 dB; at most 0.3 LSB | 71.5, 68.7, 73.5 dB; 0.40 LSB | tt, ss_cold, ff_hot | model | model |
 
 The figures come from the sign-off run of `make check` on a clean clone at
-commit 4d7d9a1, whose sources are those of this record (`.ci/run`: `signoff run signoff/adc.toml`, verdict
-SIGNOFF OPEN with only the rows in `signoff/pending` open, and `signoff run
-signoff/cdac.toml`, verdict SIGNOFF PASS), except the pedestal bend, which
-comes from `signoff sim signoff/adc.toml pedestal` at each corner, since no
-row reads it: the sampled charge bends by 1.33, 0.37 and 1.54 LSB at tt,
-ss_cold and ff_hot (extracted arrays, before the route estimates). signoff's own tables call these runs
-schematic, since every transistor is; the arrays in them are the extracted
-ones. That run takes comparator_offset's 30 samples at tt only.
+commit 7070555 (`signoff run signoff/adc.toml`: SIGNOFF OPEN with only the
+rows in `signoff/pending` open; `signoff run signoff/cdac.toml`: SIGNOFF
+PASS). The commit after it changed only the order of the project's rows, the
+model fault's row (sndr in place of missing_codes), signoff's number of
+parallel benches and the documents. signoff's own tables call the analog
+runs schematic, since every transistor is; the arrays in them are the
+extracted ones. The model's long records, DNL and INL over the whole range
+and 65536-sample spectra, are in `doc/linearity.md` and `doc/spectrum.md`;
+the datasheet is `doc/datasheet.md`.
 
-Not met, and listed in `signoff/pending` with its figure: threshold_spread
-at ff_hot (see the design notes, Comparator). Not built yet, and listed
-there too: the behavioural model and its rows (dnl, missing codes, SNDR,
-model agreement), the controller's OpenROAD flow (logic power, slack,
-routing), and the datasheet. At one crossing outside the CI corners (ff,
-1.62 V, 125 C) two rows miss, also listed there (see `doc/crossings.md`,
-made before the route estimates).
+Not met, and listed in `signoff/pending` with its figure and attempts:
+model_agreement at every corner and threshold_spread at ff_hot. The model
+takes the comparator's threshold from the comparator_offset bench and not
+from the floating-plate threshold bench, which is listed there too. At one
+crossing outside the CI corners (ff, 1.62 V, 125 C) two rows missed before
+the knee compensation and the new fixed groups (see `doc/crossings.md`);
+the crossings were not rerun, and both stay listed.
 
 ## Set-up and use
 
@@ -104,13 +113,19 @@ make check    # pytest, then signoff run on each configuration, then signoff/pen
 weight table and offset code to `build/trim/`. `make crossings` runs each
 block's shortest bench, and the convert bench, at the crossings of the
 specification's ranges (outside CI) and writes `doc/crossings.md`.
-`make images` redraws the arrays' pictures. `.ci/run` calls `make check`;
-the last clean-clone run took 26 min 51 s on eight cores, against the
-30 minutes that CI must stay under.
+`make flow` takes the controller through the kit's stock OpenROAD flow.
+`make linearity`, `make spectrum` and `make plots` rebuild the model from the
+block runs of the last sign-off run (`RUN=build/signoff/adc`) and write the
+long records and the datasheet's plots. `make images` redraws the arrays'
+pictures. `.ci/run` calls `make check`; the clean-clone run at 7070555 took
+40 min 20 s on eight cores (28 min 13 s of it the adc rows, 11 min 38 s the
+faults, most of that the model fault rerunning eight samples at each
+corner), against the 30 minutes that CI must stay under.
 
-Tools: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, netgen and
-KLayout (the arrays' DRC, LVS and extraction), Python 3 with pip (gdstk,
-numpy and pytest come from `requirements.txt`), the SKY130 kit under
+Tools: ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD and
+OpenROAD-flow-scripts under `FLOW_HOME`, Magic, netgen and KLayout (the
+arrays' DRC, LVS and extraction), Python 3 with pip (gdstk, numpy, pytest
+and matplotlib come from `requirements.txt`), the SKY130 kit under
 `PDK_ROOT`, and `signoff`, the project's sign-off tool, which is required.
 The last line of `signoff run` is the verdict; only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in

@@ -65,3 +65,78 @@ W6 to W10 are parameters of the controller, set from the extracted arrays
 A tester averages more conversions than the transistor runs can afford;
 the model's own trim repeats each case eight times, so that the comparator's
 noise dithers the mean.
+
+## Performance
+
+Figures of the sign-off run of the clean-clone CI run at commit 7070555.
+"Extracted arrays" means the transistors on the schematic with both drawn
+capacitor arrays extracted; "model" means the behavioural model with its
+parameters from block runs at the same corner and mismatch sample.
+
+| parameter | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| DNL after trim, worst of 8 mismatch samples | within 0.5 LSB | 0.34 LSB | 0.36 LSB | 0.40 LSB | model |
+| missing codes after trim | none | 0 | 0 | 0 | model |
+| SNDR, -1 dBFS, 10.01 kHz, 4096 samples | at least 57 dB | 59.04 dB | 59.28 dB | 58.86 dB | model |
+| SFDR, same record | 72 dB (stretch) | 71.5 dB | 68.7 dB | 73.5 dB | model |
+| trimmed codes at eight DC inputs against the end-point line | within 2 LSB | 0.48 LSB | 0.52 LSB | 0.54 LSB | extracted arrays |
+| test-mode weights W1 to W4 against the array | within 1 LSB | 0.10 LSB | 0.16 LSB | 0.28 LSB | extracted arrays |
+| gain error after trim | reported | -3.83 % | -4.76 % | -1.61 % | extracted arrays |
+| offset before trim, code 32 | reported | 22.75 LSB | 24.25 LSB | 21.25 LSB | extracted arrays |
+| code at 0 V and at 1.2 V after trim | 1 to 1022 | 3, 988 | 3, 977 | 4, 1011 | extracted arrays |
+| comparator offset sigma (30 samples) | at most 6 mV | 4.18 mV | | | schematic |
+| comparator noise, a .noise estimate | at most 0.25 mV rms | 0.168 mV | | 0.228 mV | schematic |
+| comparator resolve time, 0.6 mV, 0.15 to 0.7 V | at most 10 ns | | 8.0 ns | | schematic |
+
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
+capacitors) and ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors).
+Over the whole range a ramp of 1024 points a code gives DNL from -0.24 to
++0.21 LSB and INL from -0.10 to +0.65 LSB at tt, and a 65536-sample sine
+59.05 dB of SNDR (model; `doc/linearity.md` and `doc/spectrum.md` hold every
+corner).
+
+![DNL and INL](dnl_inl.png)
+
+![Spectrum](spectrum.png)
+
+![Trimmed weights and SNDR at each corner](corners.png)
+
+## Power
+
+At tt, 1 MS/s:
+
+| block | power | from |
+|---|---|---|
+| analog supply (comparator, switches, drivers' gates, clock buffer) | 15.5 uW | power bench, extracted arrays |
+| reference (DAC charge) | 10.9 uW | power bench, extracted arrays |
+| controller registers | 33.3 uW | flow bench, routed layout, typical Liberty |
+| controller logic | 49.0 uW | flow bench |
+| controller clock tree | 26.5 uW | flow bench |
+| total | 135.3 uW, against 150 uW | |
+
+The controller's power is OpenROAD's report for the routed netlist with the
+switching activity of eight conversions from a simulation of that netlist.
+
+## Layout
+
+The two capacitor arrays are drawn by `scripts/draw_cdac.py`: one 1 x 1 um
+cap_mim_m3_1 unit a site, a ring of dummies, the four largest steps
+common-centroid and the top plates shielded from the bottom-plate routes.
+They are DRC clean in KLayout and Magic and match their schematics in
+netgen. The P array holds 916 units on a 25 x 37 grid, the N array 928 on
+27 x 35. The rest of the converter is not drawn.
+
+| cdac_p | cdac_n |
+|---|---|
+| ![cdac_p](cdac_p.png) | ![cdac_n](cdac_n.png) |
+
+## Rows not met
+
+| row | figure | reason |
+|---|---|---|
+| model_agreement (at most 1 LSB) | 1.5, 1.75 and 1.5 LSB | the model's gain is about 0.1 % above the converter's and its offset half an LSB higher; its plate capacitance is measured at one plate voltage, and it has no pedestal difference between the test switch and the input switch |
+| threshold_spread (project's row, at most 0.35 mV) | 0.714 mV at ff_hot | the comparator's threshold on the floating plates follows the decision path at ff and 0.7 V of common mode; eight attempts are recorded in the design notes |
+
+The model takes the comparator's threshold from the offset bench with
+1 kohm sources, not from the floating-plate bench, whose runs would cost
+each of the model's 27 runs about seven core-minutes.

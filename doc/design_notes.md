@@ -26,6 +26,35 @@ that holds them directly resets to one. The controller holds them inverted
 (`dp_grounded`), so every flip-flop resets to zero and the kit's reset
 flip-flop serves throughout.
 
+**Power of the routed controller.** Through the stock flow (flow bench,
+typical corner, a VCD of eight conversions of the routed netlist) the
+controller first drew 141.9 uW: 58.3 uW in registers, 54.7 uW in logic and
+28.9 uW in the clock tree. Smaller clock buffers without dummy loads had
+already taken it from 182 uW. About 69 flip-flops were clocked every cycle,
+at about 0.65 uW each from their clock pins. Every register now sits behind
+one of eight kit clock gates: the sum (idle in cycles 4 and 15), a control
+group (sample switches, shift, trim, cmp_en, eoc), steps 1 to 5, steps 6 to
+10 with the fine code, the settings, the result, the cycle counter and the
+reset synchroniser, which is clocked only until it releases the reset. The
+decisions are written into their own bit at each step instead of shifting,
+so that the two step halves can be gated apart. Each gate's enable is
+decoded from the cycle ahead of the one that it clocks, because the gate
+latches its enable in the low phase before the rising edge.
+
+| change | power | setup slack | hold slack |
+|---|---|---|---|
+| as first routed | 141.9 uW | 7.476 ns | 0.050 ns |
+| gates for the sum, the control group, both step halves and the sample switches | 119.7 uW | 8.120 ns | 0.129 ns |
+| sample switches on the control gate, counter behind a gate that never shuts | 111.1 uW | 8.094 ns | 0.072 ns |
+| synchroniser on its own gate | 108.8 uW | 7.528 ns | 0.156 ns |
+| settings split over four gates (dropped) | 113.7 uW | 8.846 ns | 0.095 ns |
+
+The counter's gate is there because a branch of the tree left on clk was
+padded with delay buffers to match the gated branches (15 of them, about
+9 uW, with the counter ungated). Logic is now the largest share (49 uW);
+about 10 uW of it are placement buffers on the cycle decode that drives the
+weight multiplexer.
+
 ## Sampling switch
 
 **Dead band at the slow corner.** A transmission gate of standard-Vt devices
@@ -215,6 +244,18 @@ groups are 4 units smaller (78 and 6). The P array is then drawn on a
 25 x 37 grid instead of 27 x 35. The untrimmed converter reads 16.3, 30.3
 and 17.3 LSB off, and the dc bench gives 1.41, 1.18 and 1.63 LSB, with
 988, 975 and 1015 at 1.2 V (tt, ss_cold, ff_hot; extracted arrays).
+
+**Gain after the knee compensation.** The knee compensation raises the
+charge that the P plate takes a volt of input, so the trimmed code at 1.2 V
+reached the clamp at ff_hot (1023, with 880.5 at 1.03 V; dc bench,
+single-bench run). The fixed group on P is 72 units instead of 78, which
+takes the gain down by about 0.6 %, and the shift is 499 units instead of
+502, which raises the untrimmed offset by 3 codes so that the convert
+bench's error band stays centred at ss_cold, where the gain is lowest. The
+balanced trim code is then 54, which leaves 13 units (about 16 mV) above the
+lifted code for a positive comparator offset. Single-bench runs then gave
+1011 at 1.2 V at ff_hot and an untrimmed error of 28.3 and 20.3 LSB at
+ss_cold and tt (convert bench, 25.3 LSB at ss_cold before).
 
 **Drivers on the reference.** The pull-ups that connect a group to vref are
 LVT PMOS with their n-well on vref, so a group at vref has no forward-biased
@@ -480,6 +521,19 @@ read 0.87), and a scratch run of the model on the ff_hot block runs at most
 0.42 LSB (0.79 before); `signoff sim signoff/adc.toml model`, extracted
 arrays.
 
+**Agreement with the transistors.** The dc bench converts its eight levels
+on the model with the transistors' own trim table and offset code. With the
+nominal MIM unit the model's codes were 37 LSB off at 1.2 V (tt). With the
+unit measured, they sit above the transistors' by 0.5 LSB at 0 V and by up to
+1.25 LSB at tt and 1.5 LSB at ff_hot higher up, so the model's gain is about
+0.1 % above the converter's and its offset half an LSB higher (single-bench
+runs, extracted arrays, against the 1 LSB of model_agreement). The plate's
+capacitance comes from the pedestal bench, which brings the plate to 0.4 V,
+while the converter ends each conversion wherever the N plate is, between
+0.2 and 0.7 V, and the model has no pedestal difference between the P plate
+in test mode (test switch) and in normal mode (input switch). Neither was
+mended in this design, and the row stands in signoff/pending.
+
 ## Simulation time
 
 Five conversions of the whole converter took 159 s of transient analysis at
@@ -516,6 +570,16 @@ benches going instead of eight (the weights bench then took 400 s where it
 had taken 960 to 1170 s), and the threshold search takes six halvings of
 +/-2 mV (62 uV at the end) instead of seven. The clean-clone run with these
 took 26 min 51 s.
+
+**CI with the model and the flow.** The clean-clone run at 7070555 took
+40 min 20 s: 28 min 13 s for the adc rows and 11 min 38 s for the faults.
+The model's fault, judged on missing_codes, reran the model bench at eight
+samples of each corner, two at a time, for 11.6 minutes. The rows run in
+the order of the configuration, so the threshold bench and the mismatch
+samples of the weights bench, the project's rows, started only after the
+model's 27 runs and ended last. The model's fault is now judged on sndr,
+which runs once a corner, the threshold and mismatch rows come first among
+the project's rows, and signoff keeps five benches going.
 
 ## Benches and scripts
 
