@@ -77,10 +77,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the trim, dc and threshold benches each run four to six simulations side
-# by side, so signoff keeps five benches going, not one a core: with one a
+# by side, so signoff keeps four benches going, not one a core: with one a
 # core about 25 simulations shared the eight cores and each ran at half speed,
-# and with four the model bench's 27 short runs left cores idle
-SIGNOFF_JOBS ?= 5
+# and five made the adc rows take two minutes longer than four
+SIGNOFF_JOBS ?= 4
 
 signoff: build
 	@for config in $(CONFIGS); do \

@@ -74,31 +74,12 @@ xlatch outp outn q q_b vdd vss sr_latch
 xdecision q vss vss vdd vdd decision sky130_fd_sc_hd__buf_2
 xdecision_b q_b vss vss vdd vdd decision_b sky130_fd_sc_hd__buf_2
 
-* the same p plate with the comparator detached behind its isolation switch
-rin_d vin_src vin_d 1k
-xcin_d1 vin_d vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcin_d2 vin_d vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xswin_d vin_d plate_d sp_on sp_b vdd vss sample_switch
-xswtest_d gnd_sense plate_d st_on vdd vss test_switch
-cwire_d plate_d vss 10f
-cwire_cd cmp_d vss 5f
-xisod plate_d cmp_d gnd_sense join hold vdd vss plate_isolation
-xdrvp_d dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b
-+ up_b up_b up_b up_b up_b up_b up_b up_b up_b up_b up_b sp_on
-+ pdp1_d pdp2_d pdp3_d pdp4_d pdp5_d pdp6_d pdp7_d pdp8_d pdp9_d pdp10_d
-+ pup2_d pup4_d pup5_d pup6_d pup7_d pup8_d pup9_d pup10_d pq1_d pq2_d pq4_d fine_d
-+ vref vdd vss dac_driver_p
-xcdacp_d plate_d pdp1_d pdp2_d pdp3_d pdp4_d pdp5_d pdp6_d pdp7_d pdp8_d pdp9_d pdp10_d
-+ pup2_d pup4_d pup5_d pup6_d pup7_d pup8_d pup9_d pup10_d fine_d pq1_d pq2_d pq4_d vss cdac_p
-vmeter_d common meter_d 0
-xprobe_d plate_d probe_on meter_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 .option reltol=1e-4
 .csparam reference_v={vref}
 
 .control
 set num_threads=1
-save v(top_p) v(plate_d) v(vin_src) i(vmeter_a) i(vmeter_d)
+save v(top_p) v(vin_src) i(vmeter_a)
 tran 0.2n 6500n 0 0.5n
 let lsb = reference_v / 1024
 
@@ -106,11 +87,9 @@ let lsb = reference_v / 1024
 * that the probe delivers to bring the plate to 0.4 v
 let level = vector(13)
 let held_a = vector(13)
-let held_d = vector(13)
 let charge_a = vector(13)
-let charge_d = vector(13)
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12
-  unlet tracked plate_a plate_dt taken_a taken_d
+  unlet tracked plate_a taken_a
   let start = $index * 500n
   let track_at = start + 215n
   let held_at = start + 300n
@@ -118,40 +97,27 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12
   let to_t = start + 435n
   meas tran tracked find v(vin_src) at=$&track_at
   meas tran plate_a find v(top_p) at=$&held_at
-  meas tran plate_dt find v(plate_d) at=$&held_at
   meas tran taken_a integ i(vmeter_a) from=$&from_t to=$&to_t
-  meas tran taken_d integ i(vmeter_d) from=$&from_t to=$&to_t
   let level[$index] = tracked
   let held_a[$index] = plate_a - tracked
-  let held_d[$index] = plate_dt - tracked
   let charge_a[$index] = taken_a
-  let charge_d[$index] = taken_d
 end
 
 * bends from the end-point lines. the charge is referred to volts through the
 * end-point slope, which is the plate's capacitance seen from the input
 let span = level[12] - level[0]
 let held_slope_a = (held_a[12] - held_a[0]) / span
-let held_slope_d = (held_d[12] - held_d[0]) / span
 let held_bend_a = (held_a - held_a[0] - held_slope_a * (level - level[0])) / lsb
-let held_bend_d = (held_d - held_d[0] - held_slope_d * (level - level[0])) / lsb
 let plate_c_a = (charge_a[0] - charge_a[12]) / span
-let plate_c_d = (charge_d[0] - charge_d[12]) / span
 let bend = (charge_a[0] - charge_a - plate_c_a * (level - level[0])) / plate_c_a / lsb
-let bend_d = (charge_d[0] - charge_d - plate_c_d * (level - level[0])) / plate_c_d / lsb
-let gate_bend = bend - bend_d
 
 let held_bend_lsb = vecmax(abs(held_bend_a))
-let held_bend_detached_lsb = vecmax(abs(held_bend_d))
 let charge_bend_lsb = vecmax(abs(bend))
-let charge_bend_detached_lsb = vecmax(abs(bend_d))
-let gate_bend_lsb = vecmax(abs(gate_bend))
 let plate_pf = plate_c_a * 1e12
-let plate_detached_pf = plate_c_d * 1e12
 let pedestal_low_mv = held_a[0] * 1e3
 let pedestal_high_mv = held_a[12] * 1e3
-print held_bend_lsb held_bend_detached_lsb charge_bend_lsb charge_bend_detached_lsb gate_bend_lsb
-print plate_pf plate_detached_pf pedestal_low_mv pedestal_high_mv
+print held_bend_lsb charge_bend_lsb
+print plate_pf pedestal_low_mv pedestal_high_mv
 
 * the curve, charge-referred with the comparator attached, one figure a level
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12

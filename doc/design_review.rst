@@ -368,5 +368,6 @@ sequence.
        them two at a time (11.6 minutes of a 40-minute CI run).
      - medium
      - The model's fault is judged on sndr, which runs once a corner, and
-       signoff keeps five benches going instead of four.
+       the pedestal bench, which each model run makes, carries one plate
+       instead of two.
      - the CI time recorded in the README.

@@ -7,7 +7,7 @@ from pathlib import Path
 ROW = re.compile(r"^row (\S+), ([^:]+): (\S+) ?(\S*) \((.+)\) at (\S+)")
 LOG = re.compile(r"^(\w+)\.(\w+)\.log$")
 # benches with no row of their own, and the figures of theirs that the table reports
-REPORTED = {"pedestal": ("charge_bend_lsb", "held_bend_lsb", "gate_bend_lsb")}
+REPORTED = {"pedestal": ("charge_bend_lsb", "held_bend_lsb")}
 
 INTRO = """# Crossings
 

@@ -578,8 +578,13 @@ samples of each corner, two at a time, for 11.6 minutes. The rows run in
 the order of the configuration, so the threshold bench and the mismatch
 samples of the weights bench, the project's rows, started only after the
 model's 27 runs and ended last. The model's fault is now judged on sndr,
-which runs once a corner, the threshold and mismatch rows come first among
-the project's rows, and signoff keeps five benches going.
+which runs once a corner (the faults then took 93 s). With five benches
+going the adc rows took 30 min 17 s instead of 28 min 13 s, because the
+trims of the weights and dc benches shared the cores with more decks, so
+signoff keeps four. The pedestal bench no longer carries a second P plate
+with the comparator detached, whose only use was to show the gates' share
+of the bend (0.02 LSB once the isolation was in); the model's pedestal run
+takes 21 s instead of about 30 s at tt.
 
 ## Benches and scripts
 
