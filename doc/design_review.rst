@@ -320,7 +320,7 @@ sequence.
        test mode with a lowered start. Larger comparator devices were tried
        first and are recorded in the design notes; none halved the bend
        within the resolve time.
-     - the model's dnl row: at most 0.34, 0.36 and 0.40 LSB over eight
+     - the model's dnl row: at most 0.34, 0.36 and 0.35 LSB over eight
        samples at tt, ss_cold and ff_hot (model bench, clean-clone CI run);
        ``tests/test_extract.py`` (a threshold that bends with common mode
        trims W3 lowered apart from W3, and the codes stay even); the logic
@@ -359,7 +359,7 @@ sequence.
        higher gain keeps 1.2 V below the clamp at ff_hot and the untrimmed
        error band centred at ss_cold.
      - pedestal bench (0.35, 0.36 and 0.36 LSB, single-bench runs); sndr:
-       59.04, 59.28 and 58.86 dB (model); dc_linearity 0.48, 0.52 and
+       58.98, 59.27 and 58.88 dB (model); dc_linearity 0.48, 0.52 and
        0.54 LSB; range_top 988, 977 and 1011; main 20.3, 28.3 and 21.3 LSB
        (clean-clone CI run, extracted arrays).
    * - M6
@@ -370,4 +370,4 @@ sequence.
      - The model's fault is judged on sndr, which runs once a corner, and
        the pedestal bench, which each model run makes, carries one plate
        instead of two.
-     - the CI time recorded in the README.
+     - the clean-clone run at 982e31a took 27 min 39 s.

@@ -59,9 +59,9 @@ and mismatch sample, on the extracted arrays.
 | dc_linearity: trimmed codes at eight inputs, end-point line | at most 2 LSB | 0.48, 0.52, 0.54 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
 | test_weights: worst of W1 to W4 against the extracted array | at most 1 LSB | 0.099, 0.162, 0.278 LSB | tt, ss_cold, ff_hot | weights | extracted arrays |
 | test_weights_mismatch (project's row) | at most 1 LSB | 0.079, 0.303 LSB | tt, 2 samples | weights | extracted arrays |
-| dnl: largest DNL after the model's trim | at most 0.5 LSB | 0.34, 0.36, 0.40 LSB, worst of 8 samples | tt, ss_cold, ff_hot | model | model |
+| dnl: largest DNL after the model's trim | at most 0.5 LSB | 0.34, 0.36, 0.35 LSB, worst of 8 samples | tt, ss_cold, ff_hot | model | model |
 | missing_codes | 0 | 0 in every sample | tt, ss_cold, ff_hot | model | model |
-| sndr: -1 dBFS near 10 kHz after trim | at least 57 dB | 59.04, 59.28, 58.86 dB | tt, ss_cold, ff_hot | model | model |
+| sndr: -1 dBFS near 10 kHz after trim | at least 57 dB | 58.98, 59.27, 58.88 dB | tt, ss_cold, ff_hot | model | model |
 | model_agreement: model against transistors at the dc levels | at most 1 LSB | 1.5, 1.75, 1.5 LSB: not met, listed in signoff/pending | tt, ss_cold, ff_hot | dc | model and extracted arrays |
 | range_top, range_bottom (project's rows) | at most 1022; at least 1 | 988, 977, 1011; 3, 3, 4 | tt, ss_cold, ff_hot | dc | extracted arrays |
 | gain, offset, residual_offset (reported) | none | gain -3.83, -4.76, -1.61 %; offset 22.75, 24.25, 21.25 LSB; residual 3, 3, 4 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
@@ -79,14 +79,12 @@ and mismatch sample, on the extracted arrays.
 | dac_settling, fine_half_step (project's rows) | at most 1 of budget; 0.45 to 0.55 unit | 0.0005 of budget; 0.511 to 0.520 unit | tt, ss_cold, ff_hot | dac_settle | extracted arrays |
 | array_weights (cdac sign-off): W1 to W4 of the drawn arrays against their unit counts | at most 1 % | 0.32 % | one netlist | arrays | extracted layout |
 | logic_failures, logic_unknowns: the controller in Icarus against the model's vectors | 0 | 0, 0 | none (logic) | logic | RTL |
-| sfdr, dnl_fine (stretch) | at least 72 dB; at most 0.3 LSB | 71.5, 68.7, 73.5 dB; 0.40 LSB | tt, ss_cold, ff_hot | model | model |
+| sfdr, dnl_fine (stretch) | at least 72 dB; at most 0.3 LSB | 71.3, 68.6, 73.6 dB; 0.36 LSB | tt, ss_cold, ff_hot | model | model |
 
 The figures come from the sign-off run of `make check` on a clean clone at
-commit 7070555 (`signoff run signoff/adc.toml`: SIGNOFF OPEN with only the
+commit 982e31a (`signoff run signoff/adc.toml`: SIGNOFF OPEN with only the
 rows in `signoff/pending` open; `signoff run signoff/cdac.toml`: SIGNOFF
-PASS). The commit after it changed only the order of the project's rows, the
-model fault's row (sndr in place of missing_codes), signoff's number of
-parallel benches and the documents. signoff's own tables call the analog
+PASS). The commit after it changed only the documents and the records. signoff's own tables call the analog
 runs schematic, since every transistor is; the arrays in them are the
 extracted ones. The model's long records, DNL and INL over the whole range
 and 65536-sample spectra, are in `doc/linearity.md` and `doc/spectrum.md`;
@@ -117,10 +115,9 @@ specification's ranges (outside CI) and writes `doc/crossings.md`.
 `make linearity`, `make spectrum` and `make plots` rebuild the model from the
 block runs of the last sign-off run (`RUN=build/signoff/adc`) and write the
 long records and the datasheet's plots. `make images` redraws the arrays'
-pictures. `.ci/run` calls `make check`; the clean-clone run at 7070555 took
-40 min 20 s on eight cores (28 min 13 s of it the adc rows, 11 min 38 s the
-faults, most of that the model fault rerunning eight samples at each
-corner), against the 30 minutes that CI must stay under.
+pictures. `.ci/run` calls `make check`; the clean-clone run at 982e31a took
+27 min 39 s on eight cores (25 min 47 s of it the adc rows), against the
+30 minutes that CI must stay under.
 
 Tools: ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD and
 OpenROAD-flow-scripts under `FLOW_HOME`, Magic, netgen and KLayout (the

@@ -68,17 +68,17 @@ noise dithers the mean.
 
 ## Performance
 
-Figures of the sign-off run of the clean-clone CI run at commit 7070555.
+Figures of the sign-off run of the clean-clone CI run at commit 982e31a.
 "Extracted arrays" means the transistors on the schematic with both drawn
 capacitor arrays extracted; "model" means the behavioural model with its
 parameters from block runs at the same corner and mismatch sample.
 
 | parameter | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| DNL after trim, worst of 8 mismatch samples | within 0.5 LSB | 0.34 LSB | 0.36 LSB | 0.40 LSB | model |
+| DNL after trim, worst of 8 mismatch samples | within 0.5 LSB | 0.34 LSB | 0.36 LSB | 0.35 LSB | model |
 | missing codes after trim | none | 0 | 0 | 0 | model |
-| SNDR, -1 dBFS, 10.01 kHz, 4096 samples | at least 57 dB | 59.04 dB | 59.28 dB | 58.86 dB | model |
-| SFDR, same record | 72 dB (stretch) | 71.5 dB | 68.7 dB | 73.5 dB | model |
+| SNDR, -1 dBFS, 10.01 kHz, 4096 samples | at least 57 dB | 58.98 dB | 59.27 dB | 58.88 dB | model |
+| SFDR, same record | 72 dB (stretch) | 71.3 dB | 68.6 dB | 73.6 dB | model |
 | trimmed codes at eight DC inputs against the end-point line | within 2 LSB | 0.48 LSB | 0.52 LSB | 0.54 LSB | extracted arrays |
 | test-mode weights W1 to W4 against the array | within 1 LSB | 0.10 LSB | 0.16 LSB | 0.28 LSB | extracted arrays |
 | gain error after trim | reported | -3.83 % | -4.76 % | -1.61 % | extracted arrays |
@@ -91,8 +91,8 @@ parameters from block runs at the same corner and mismatch sample.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
 capacitors) and ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors).
 Over the whole range a ramp of 1024 points a code gives DNL from -0.24 to
-+0.21 LSB and INL from -0.10 to +0.65 LSB at tt, and a 65536-sample sine
-59.05 dB of SNDR (model; `doc/linearity.md` and `doc/spectrum.md` hold every
++0.21 LSB and INL from -0.10 to +0.64 LSB at tt, and a 65536-sample sine
+59.01 dB of SNDR (model; `doc/linearity.md` and `doc/spectrum.md` hold every
 corner).
 
 ![DNL and INL](dnl_inl.png)

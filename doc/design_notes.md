@@ -584,7 +584,9 @@ trims of the weights and dc benches shared the cores with more decks, so
 signoff keeps four. The pedestal bench no longer carries a second P plate
 with the comparator detached, whose only use was to show the gates' share
 of the bend (0.02 LSB once the isolation was in); the model's pedestal run
-takes 21 s instead of about 30 s at tt.
+takes 21 s instead of about 30 s at tt. The clean-clone run with four
+benches and the single plate took 27 min 39 s (25 min 47 s for the adc
+rows, 84 s for the faults).
 
 ## Benches and scripts
 
