@@ -281,6 +281,13 @@ SINE_CYCLES = 41
 SINE_DBFS = -1.0
 
 
+def sine_codes(core, table, offset, samples, cycles):
+    """Codes of a coherent sine at SINE_DBFS about mid-scale."""
+    amplitude = core.vref / 2 * 10 ** (SINE_DBFS / 20)
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    return core.codes(core.vref / 2 + amplitude * np.sin(phase), table, offset)
+
+
 def model_figures(core):
     """The model trims itself in test mode, then converts a ramp and a sine."""
     table, offset, residue = model.trim(core, NOMINAL_WEIGHTS, ZERO_LIFT_UNITS)
@@ -297,10 +304,8 @@ def model_figures(core):
     figure("first_code", codes.min())
     figure("last_code", codes.max())
 
-    amplitude = core.vref / 2 * 10 ** (SINE_DBFS / 20)
-    phase = 2 * np.pi * SINE_CYCLES * np.arange(SINE_SAMPLES) / SINE_SAMPLES
-    sine = core.codes(core.vref / 2 + amplitude * np.sin(phase), table, offset)
-    sndr, sfdr = sine_figures(sine, SINE_CYCLES)
+    sndr, sfdr = sine_figures(sine_codes(core, table, offset, SINE_SAMPLES, SINE_CYCLES),
+                              SINE_CYCLES)
     figure("sndr_db", sndr)
     figure("sfdr_db", sfdr)
 

@@ -16,8 +16,8 @@ import numpy as np
 
 from .arrays import (DOWN_N_STEPS, FIXED_N_UNITS, FIXED_P_UNITS, N_GROUPS, P_GROUPS,
                      SHIFT_UNITS, TRIM_UNITS, side_units)
-from .code import (DECISIONS, EIGHTHS, FINE_STEP, LOWER_W3, NOMINAL_UNITS, STEPS, Setting,
-                   mid_scale, output_code)
+from .code import (DECISIONS, EIGHTHS, FINE_STEP, NOMINAL_UNITS, OFFSET_MID, STEPS, Setting,
+                   mid_scale, output_code, step_weight)
 from .extract import (Record, extract_weights, lifted_code, mean_residue, offset_code,
                       weight_sequence)
 
@@ -132,7 +132,7 @@ class Core:
                 lowered |= high == 0
 
             if step <= FINE_STEP:
-                weight = np.where(lowered, table[LOWER_W3], table[2]) if step == 3 else table[step - 1]
+                weight = np.where(lowered, step_weight(table, step, True), step_weight(table, step, False))
                 running += np.where(decisions[:, step - 1] == 1, weight, -weight)
             if step == FINE_STEP:
                 p += self.fine * (test.dither if test else running % EIGHTHS)
@@ -168,7 +168,7 @@ def test_records(core, settings, table, offset):
     return records
 
 
-def trim(core, table, lift, present=32):
+def trim(core, table, lift, present=OFFSET_MID):
     """Offset code, then W1..W5, from the model's own test-mode conversions.
 
     As on the transistors, the weights are measured at the centred offset

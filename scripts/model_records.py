@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from radix_sar import model  # noqa: E402
-from radix_sar.bench import SINE_CYCLES, SINE_DBFS, SINE_SAMPLES, ZERO_LIFT_UNITS  # noqa: E402
+from radix_sar.bench import SINE_CYCLES, SINE_SAMPLES, ZERO_LIFT_UNITS, sine_codes  # noqa: E402
 from radix_sar.blocks import blocks_from_run  # noqa: E402
 from radix_sar.code import LOWER_W3, NOMINAL_WEIGHTS  # noqa: E402
 from radix_sar.measure import missing_codes, ramp_dnl, sine_figures  # noqa: E402
@@ -58,12 +58,6 @@ def ramp_record(core, table, offset, hits):
     return first, dnl, inl, missing_codes(codes)
 
 
-def sine_record(core, table, offset, samples, cycles):
-    amplitude = core.vref / 2 * 10 ** (SINE_DBFS / 20)
-    phase = 2 * np.pi * cycles * np.arange(samples) / samples
-    return core.codes(core.vref / 2 + amplitude * np.sin(phase), table, offset)
-
-
 def linearity(run, out, label):
     lines = ["| corner | DNL (LSB) | INL (LSB) | missing codes | codes |", "|---|---|---|---|---|"]
     for corner, folder in corner_folders(run).items():
@@ -80,7 +74,7 @@ def spectrum(run, out, label):
     lines = ["| corner | SNDR (dB) | SFDR (dB) | ENOB (bits) |", "|---|---|---|---|"]
     for corner, folder in corner_folders(run).items():
         core, table, offset = trimmed_core(folder)
-        codes = sine_record(core, table, offset, LONG_SINE_SAMPLES, LONG_SINE_CYCLES)
+        codes = sine_codes(core, table, offset, LONG_SINE_SAMPLES, LONG_SINE_CYCLES)
         sndr, sfdr = sine_figures(codes, LONG_SINE_CYCLES)
         lines.append(f"| {corner} | {sndr:.2f} | {sfdr:.2f} | {(sndr - 1.76) / 6.02:.2f} |")
     write(out, "Spectrum on the model", label,
@@ -117,7 +111,7 @@ def plots(run, doc, label):
         axis.grid(alpha=0.3)
     save(figure, doc / "dnl_inl.png")
 
-    sine = sine_record(core, table, offset, LONG_SINE_SAMPLES, LONG_SINE_CYCLES).astype(float)
+    sine = sine_codes(core, table, offset, LONG_SINE_SAMPLES, LONG_SINE_CYCLES).astype(float)
     window = np.blackman(len(sine))
     power = np.abs(np.fft.rfft((sine - sine.mean()) * window)) ** 2
     power_db = 10 * np.log10(power / power.max() + 1e-20)
@@ -137,7 +131,7 @@ def plots(run, doc, label):
         weights = [table[bit] / 8 / model.NOMINAL_UNITS[bit] - 1 for bit in range(5)]
         weights.append(table[LOWER_W3] / 8 / model.NOMINAL_UNITS[2] - 1)
         axes[0].plot(range(6), [100 * value for value in weights], "o-", label=corner)
-        sndr, _ = sine_figures(sine_record(core, table, offset, SINE_SAMPLES, SINE_CYCLES),
+        sndr, _ = sine_figures(sine_codes(core, table, offset, SINE_SAMPLES, SINE_CYCLES),
                                SINE_CYCLES)
         axes[1].bar(index, sndr)
     axes[0].set_xticks(range(6), ["W1", "W2", "W3", "W4", "W5", "W3 low"])
