@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build layout images convert trim flow linearity spectrum plots test check signoff pending crossings clean
+.PHONY: all setup build layout images convert trim flow linearity spectrum plots threshold-curves test check signoff pending crossings clean
 
 .DEFAULT_GOAL := all
 include mk/ctrl.mk
@@ -69,6 +69,14 @@ spectrum:
 
 plots:
 	$(PYTHON) scripts/model_records.py plots $(RUN) doc --label "$(LABEL)"
+
+# the floating plates' threshold curves that the model takes, from threshold
+# bench runs at tt, ss_cold and ff_hot (a sign-off run folder, or the --out
+# folders of signoff sim runs)
+CURVE_RUNS ?= build/signoff/adc
+
+threshold-curves:
+	$(PYTHON) scripts/threshold_curves.py --label "$(LABEL)" $(CURVE_RUNS)
 
 flow: build
 	bash flow/run_flow.sh

@@ -10,7 +10,11 @@ vsense sense_src 0 0
 rsense sense_src gnd_sense 10
 
 * one level every 500 ns: track 220 ns, join the comparator 31 ns after the
-* switches open, as the controller does, then bring the plate to 0.4 v
+* switches open, as the controller does, then bring the plate to 0.4 v. two
+* more periods sample 0 v and bring both plates to 0.2 v, then 0.6 v: the
+* difference of the charges is each plate's capacitance while it holds, over
+* the range where the converter's plates end, and the model refers the n
+* array's groups to the p plate through their ratio
 .param period=500n
 vsample sample_src 0 pulse(0 {vdd} 0 1n 1n 219n {period})
 rsample sample_src sample 50
@@ -21,8 +25,9 @@ rprobe_gate probe_src probe 50
 vinput vin_src 0 pwl(0 0
 + 480n 0 481n 0.1 980n 0.1 981n 0.2 1480n 0.2 1481n 0.3 1980n 0.3 1981n 0.4
 + 2480n 0.4 2481n 0.5 2980n 0.5 2981n 0.6 3480n 0.6 3481n 0.7 3980n 0.7 3981n 0.8
-+ 4480n 0.8 4481n 0.9 4980n 0.9 4981n 1.0 5480n 1.0 5481n 1.1 5980n 1.1 5981n 1.2)
-vcommon common 0 0.4
++ 4480n 0.8 4481n 0.9 4980n 0.9 4981n 1.0 5480n 1.0 5481n 1.1 5980n 1.1 5981n 1.2
++ 6480n 1.2 6481n 0)
+vcommon common 0 pwl(0 0.4 6500n 0.4 6501n 0.2 7000n 0.2 7001n 0.6)
 
 * switch controls through the kit inverters, as in sar_core
 xsp_b sample vss vss vdd vdd sp_b sky130_fd_sc_hd__inv_2
@@ -58,6 +63,8 @@ xprobe_a top_p probe_on meter_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as
 
 * n plate on the other input
 xswref gnd_sense top_n sp_on sp_b vdd vss sample_switch
+vmeter_n common meter_n 0
+xprobe_n top_n probe_on meter_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_n top_n vss 10f
 xdrvn dn_b dn_b up_b up_b up_b up_b up_b up_b up_b
 + ndn1 ndn3 ns nt0 nt1 nt2 nt3 nt4 nt5 vref vdd vss dac_driver_n
@@ -79,8 +86,8 @@ xdecision_b q_b vss vss vdd vdd decision_b sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(top_p) v(vin_src) i(vmeter_a)
-tran 0.2n 6500n 0 0.5n
+save v(top_p) v(vin_src) i(vmeter_a) i(vmeter_n)
+tran 0.2n 7500n 0 0.5n
 let lsb = reference_v / 1024
 
 * per level: tracked input, held plate just before the probe, and the charge
@@ -114,10 +121,24 @@ let bend = (charge_a[0] - charge_a - plate_c_a * (level - level[0])) / plate_c_a
 let held_bend_lsb = vecmax(abs(held_bend_a))
 let charge_bend_lsb = vecmax(abs(bend))
 let plate_pf = plate_c_a * 1e12
+
+* each plate's capacitance while it holds, from 0.2 to 0.6 v
+let charge_hold = vector(4)
+foreach index 0 1
+  unlet held_p held_n
+  let from_t = 6805n + $index * 500n
+  let to_t = from_t + 130n
+  meas tran held_p integ i(vmeter_a) from=$&from_t to=$&to_t
+  meas tran held_n integ i(vmeter_n) from=$&from_t to=$&to_t
+  let charge_hold[$index] = held_p
+  let charge_hold[$index + 2] = held_n
+end
+let hold_p_pf = (charge_hold[1] - charge_hold[0]) / 0.4 * 1e12
+let hold_n_pf = (charge_hold[3] - charge_hold[2]) / 0.4 * 1e12
 let pedestal_low_mv = held_a[0] * 1e3
 let pedestal_high_mv = held_a[12] * 1e3
 print held_bend_lsb charge_bend_lsb
-print plate_pf pedestal_low_mv pedestal_high_mv
+print plate_pf hold_p_pf hold_n_pf pedestal_low_mv pedestal_high_mv
 
 * the curve, charge-referred with the comparator attached, one figure a level
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12

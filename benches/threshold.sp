@@ -108,7 +108,14 @@ xcore vin gnd_sense vref clk_pad clk decision
 * each common mode as its own deck, side by side
 .csparam first_cm=0
 .csparam last_cm=5
-.options reltol=1e-4
+* the plates float through the whole search, and each time step carries its
+* charge from the step before, so the solver's tolerance adds up on them. at
+* reltol 1e-4 (70 uv at 0.7 v) the threshold at ff_hot and 0.7 v of common mode
+* came out 0.47 mv after a high decision and -0.25 mv after a low one, and
+* moved by 0.3 mv between common modes 50 mv apart. at 1e-5 it is 0.093 and
+* 0.064 mv, and 1e-6, gear integration or a 0.05 ns step give the same within
+* 3 uv, so the bench uses 1e-5 (each deck takes 1.6 times as long)
+.options reltol=1e-5
 
 .control
 set num_threads=1
@@ -136,14 +143,17 @@ let half = 0.5 * supply_v
 let path_errors = 0
 let bracket_errors = 0
 let end_offset = 0
+let centre = 0
 let previous_high = 0
 
 * the threshold is the plate difference just before decision 10 at which that
-* decision flips. six halvings of +/-2 mv around the nominal end point (62 uv
-* at the end), and the plates are read at each trial, so the steps need not
-* be exact (they end up to about 1 mv off the trial at ff_hot, so a +/-1 mv
-* bracket missed). decision 9 must have the sign under test at the last trial, and a
-* search that ends at an edge of its bracket counts as a bracket error
+* decision flips. a first run at the nominal end point reads how far the
+* steps leave the plates from the trial (up to 2 mv at ff_hot and 0.2 v of
+* common mode, so a fixed +/-2 mv bracket about the trial missed), then five
+* halvings of +/-1 mv about zero plate difference (62 uv at the end). the
+* plates are read at each trial, so the steps need not be exact. decision 9
+* must have the sign under test at the last trial, and a search that ends at
+* an edge of its bracket counts as a bracket error
 let index = first_cm
 while index le last_cm
   foreach group dp1 dp2 dp3 dp4 dp5 dp6 up1 up2 up3 up4 up5 up6
@@ -155,10 +165,20 @@ while index le last_cm
 
   foreach sign 1 0
     alterparam positive = $sign
-    let low = -2m
-    let high = 2m
+    alterparam trial = 0
+    reset
+    tran 0.1n 492n 0 0.5n
+    unlet plate_p plate_n
+    meas tran plate_p find v(xcore.top_p) at=437n
+    meas tran plate_n find v(xcore.top_n) at=437n
+    let centre = plate_n - plate_p
+    destroy
+    let edge_low = centre - 1m
+    let edge_high = centre + 1m
+    let low = edge_low
+    let high = edge_high
     let step = 0
-    while step < 6
+    while step < 5
       let middle = 0.5 * (low + high)
       alterparam trial = $&middle
       reset
@@ -174,7 +194,7 @@ while index le last_cm
       else
         let low = middle
       end
-      if step eq 5
+      if step eq 4
         let previous_high = previous_decision gt half
         if previous_high ne $sign
           let path_errors = path_errors + 1
@@ -183,7 +203,7 @@ while index le last_cm
       destroy
       let step = step + 1
     end
-    if (high ge 2m) or (low le -2m)
+    if (high ge edge_high) or (low le edge_low)
       let bracket_errors = bracket_errors + 1
     end
     let thresholds[2 * index + 1 - $sign] = (0.5 * (low + high) + end_offset) * 1e3

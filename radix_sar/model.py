@@ -5,7 +5,11 @@ capacitor makes on the P plate, u = Vref * Cu / Ct_p. Groups on the N plate
 are referred to it through Ct_p / Ct_n. The comparator sees diff = p - n and
 decides high when
 
-    diff * u + offset + noise > threshold(common mode)
+    diff * u + offset + noise > threshold(common mode) + memory(common mode, previous decision)
+
+where threshold is the comparator's own (comparator_offset bench, with the
+sample's mismatch) and memory what the floating plates add to it after a high
+or a low decision (threshold bench, saved in radix_sar/threshold_curves.py).
 
 The controller's arithmetic is that of radix_sar.code, bit for bit.
 """
@@ -47,6 +51,10 @@ class Core:
     noise_mv: float = 0.0
     # (common mode in V, threshold in mV), interpolated, held flat beyond the ends
     thresholds: tuple = ()
+    # (common mode in V, threshold after a high decision in mV, after a low
+    # one), the floating plates' share; the first decision of a conversion
+    # takes the mean of the two
+    memory: tuple = ()
     # (input in V, units) that the sampled charge bends from its straight line
     bend: tuple = ()
     # share of each step that the next decision does not see yet
@@ -76,6 +84,16 @@ class Core:
         levels, values = zip(*self.thresholds)
         return np.interp(common_mode, levels, values)
 
+    def memory_mv(self, common_mode, previous):
+        if not self.memory:
+            return np.zeros_like(common_mode)
+        levels, after_high, after_low = zip(*self.memory)
+        high = np.interp(common_mode, levels, after_high)
+        low = np.interp(common_mode, levels, after_low)
+        if previous is None:
+            return (high + low) / 2
+        return np.where(previous == 1, high, low)
+
     def bend_units(self, vin):
         if not self.bend:
             return np.zeros_like(vin)
@@ -87,10 +105,10 @@ class Core:
             return np.zeros(count)
         return self.rng.normal(0.0, sigma_mv, count)
 
-    def decide(self, p, n):
+    def decide(self, p, n, previous=None):
         common_mode = (p + n) / 2 * self.unit_mv / 1000.0
         overdrive = ((p - n) * self.unit_mv + self.offset_mv + self.noise(self.noise_mv, len(p))
-                     - self.threshold_mv(common_mode))
+                     - self.threshold_mv(common_mode) - self.memory_mv(common_mode, previous))
         return (overdrive > 0).astype(int)
 
     def convert(self, vin, table, offset_code, test=None):
@@ -116,7 +134,8 @@ class Core:
         running = np.full(count, mid_scale(table))
         unsettled = np.zeros(count)
         for step in range(1, STEPS + 1):
-            decisions[:, step - 1] = self.decide(p - unsettled, n)
+            previous = decisions[:, step - 2] if step > 1 else None
+            decisions[:, step - 1] = self.decide(p - unsettled, n, previous)
             if test and step < test.bit:
                 continue
             high = np.full(count, test.force) if test and step == test.bit else decisions[:, step - 1]
@@ -136,7 +155,7 @@ class Core:
                 running += np.where(decisions[:, step - 1] == 1, weight, -weight)
             if step == FINE_STEP:
                 p += self.fine * (test.dither if test else running % EIGHTHS)
-        decisions[:, STEPS] = self.decide(p - unsettled, n)
+        decisions[:, STEPS] = self.decide(p - unsettled, n, decisions[:, STEPS - 1])
         return decisions
 
     def decisions(self, vin, table, offset_code, test=None):
@@ -189,9 +208,11 @@ class Blocks:
     groups: dict          # (cell, net) -> farads between the array's top plate and that net
     unit_f: float         # one 1 x 1 um MIM unit at this corner
     plate_f: float        # P plate's capacitance seen from the input, every load on it
+    hold_f: tuple         # P and N plates' capacitances while they hold, 0.2 to 0.6 V
     fine_half_units: float
     settle_units: dict    # step -> error 31 ns after it, in units of the settle bench
     offsets_mv: tuple     # (common mode in V, input-referred offset in mV)
+    plate_thresholds: tuple  # (common mode in V, after high, after low in mV), threshold bench
     noise_uv: float       # comparator, .noise estimate
     bend_lsb: tuple       # (input in V, bend in LSB of Vref / 1024)
     temp_c: float
@@ -226,15 +247,19 @@ def core_from_blocks(blocks, seed=None, noise_seed=1):
     """The model of one converter from its block runs.
 
     A unit Cu is the mean capacitance a unit of the ten steps' groups, as in
-    the controller's fixed weights. The N plate holds the same loads beside
-    its array as the P plate does.
+    the controller's fixed weights. The N array's groups are referred to the
+    P plate through the ratio of the two plates' capacitances while they
+    hold, as the pedestal bench measures them; a mismatch sample's MIM draws
+    move each plate's capacitance by the sum of its groups' draws.
     """
     groups = mismatched(blocks.groups, blocks.unit_f, seed)
-    side_p = sum(farads for (cell, _), farads in groups.items() if cell == "cdac_p")
-    side_n = sum(farads for (cell, _), farads in groups.items() if cell == "cdac_n")
-    plate_p = blocks.plate_f
-    plate_n = plate_p - side_p + side_n
-    to_p = plate_p / plate_n
+
+    def drawn(cell):
+        return sum(farads - blocks.groups[key] for key, farads in groups.items() if key[0] == cell)
+
+    plate_p = blocks.plate_f + drawn("cdac_p")
+    plate_n = blocks.hold_f[1] + drawn("cdac_n")
+    to_p = (blocks.hold_f[0] + drawn("cdac_p")) / plate_n
 
     down = [group(groups, "cdac_p", f"pdp{step}") for step in range(1, STEPS + 1)]
     up = [group(groups, "cdac_n", f"ndn{step}") * to_p if step in DOWN_N_STEPS
@@ -265,6 +290,7 @@ def core_from_blocks(blocks, seed=None, noise_seed=1):
         vref=blocks.vref,
         noise_mv=blocks.noise_uv / 1000.0,
         thresholds=tuple(blocks.offsets_mv),
+        memory=tuple(blocks.plate_thresholds),
         bend=tuple((volts, lsb * lsb_units) for volts, lsb in blocks.bend_lsb),
         settle=tuple(settle),
         sampled_noise_mv=1000.0 * sampled_noise_v,

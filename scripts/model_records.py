@@ -43,7 +43,7 @@ def corner_folders(run):
 
 
 def trimmed_core(folder):
-    core = model.core_from_blocks(blocks_from_run(folder))
+    core = model.core_from_blocks(blocks_from_run(folder, folder.name))
     table, offset, _ = model.trim(core, NOMINAL_WEIGHTS, ZERO_LIFT_UNITS)
     return core, table, offset
 

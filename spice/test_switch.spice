@@ -15,14 +15,8 @@
 * vdd feeds the knee compensation below
 xn out on in vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* the knee compensation of sample_switch, device for device. at 0 v it leaves
-* about 13 fc (4 lsb) on the plate, and without this copy the test-mode residue
-* would be that far from the input switch's
-xoff_p off on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xoff_n off on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlimit bias off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdiode_p middle middle bias bias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode_n middle middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrelease bias off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xknee out bias out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the knee compensation of sample_switch. at 0 v it leaves about 13 fc
+* (4 lsb) on the plate, and without it the test-mode residue would be that
+* far from the input switch's
+xknee out on vdd vss knee_compensation
 .ends test_switch

@@ -122,14 +122,15 @@ def test_model_error_known_answer_in_both_orders():
         model_error([], [])
 
 
-PEDESTAL = "plate_pf = 2.83\n" + "".join(
+PEDESTAL = "plate_pf = 2.83\nhold_p_pf = 2.84\nhold_n_pf = 2.85\n" + "".join(
     f"input_mv_{index} = {100.0 * index}\nbend_{index} = {-0.1 * index * (12 - index)}\n"
     for index in range(13))
 
 
 def test_pedestal_known_answer():
-    plate_f, curve = pedestal(PEDESTAL)
+    plate_f, hold_p_f, hold_n_f, curve = pedestal(PEDESTAL)
     assert plate_f == pytest.approx(2.83e-12)
+    assert (hold_p_f, hold_n_f) == (pytest.approx(2.84e-12), pytest.approx(2.85e-12))
     assert curve[6] == pytest.approx((0.6, -3.6))
 
 
@@ -138,6 +139,8 @@ def test_pedestal_known_answer():
     PEDESTAL.replace("bend_7 = ", "bend_7 = nan?"),
     PEDESTAL.replace("input_mv_3 = 300.0", "input_mv_3 = 900.0"),
     PEDESTAL.replace("plate_pf = 2.83", "plate_pf = 2830"),
+    PEDESTAL.replace("hold_n_pf = 2.85\n", ""),
+    PEDESTAL.replace("hold_p_pf = 2.84", "hold_p_pf = -2.84"),
 ])
 def test_missing_or_garbled_pedestal_fails(text):
     with pytest.raises(BenchError):
@@ -153,7 +156,7 @@ def test_missing_offset_fails():
 
 def test_missing_block_run_fails(tmp_path):
     with pytest.raises(BenchError, match="missing"):
-        blocks_from_run(tmp_path)
+        blocks_from_run(tmp_path, "tt")
 
 
 def test_model_trim_with_the_lift_is_exact():
@@ -168,3 +171,31 @@ def test_model_trim_with_the_lift_is_exact():
     assert table[LOWER_W3] == table[2]
     assert offset == BALANCED_TRIM - ZERO_LIFT_UNITS
     assert abs(residue) <= 0.5
+
+
+def blocks_of(hold_p_f, hold_n_f):
+    """Blocks of an ideal array, 1 fF a unit, with the plates' hold capacitances given."""
+    from radix_sar.arrays import N_GROUPS, P_GROUPS, FINE_GROUPS
+    from radix_sar.model import Blocks
+    unit_f = 1e-15
+    groups = {("cdac_p", "vss" if net == "vss" else f"p{net}"): units * unit_f for net, units in P_GROUPS}
+    groups |= {("cdac_p", f"p{net}"): units * unit_f for net, units in FINE_GROUPS}
+    groups |= {("cdac_n", "vss" if net == "vss" else f"n{net}"): units * unit_f for net, units in N_GROUPS}
+    return Blocks(groups=groups, unit_f=unit_f, plate_f=2.0e-12, hold_f=(hold_p_f, hold_n_f),
+                  fine_half_units=4.0, settle_units={1: 0.0, 2: 0.0, 10: 0.0},
+                  offsets_mv=((0.2, 0.0), (0.7, 0.0)), plate_thresholds=(), noise_uv=0.0,
+                  bend_lsb=((0.0, 0.0), (1.2, 0.0)), temp_c=27.0, vref=1.2)
+
+
+def test_n_groups_are_referred_through_the_hold_capacitances_in_both_orders():
+    from radix_sar.code import NOMINAL_UNITS
+    from radix_sar.model import core_from_blocks
+    # step 1's N group against its P group: the ratio of the P plate's to the
+    # N plate's capacitance while they hold, 2.0 / 2.2 or 2.2 / 2.0
+    lower = core_from_blocks(blocks_of(2.0e-12, 2.2e-12))
+    higher = core_from_blocks(blocks_of(2.2e-12, 2.0e-12))
+    assert lower.up[0] / lower.down[0] == pytest.approx(2.0 / 2.2, rel=1e-9)
+    assert higher.up[0] / higher.down[0] == pytest.approx(2.2 / 2.0, rel=1e-9)
+    # a P group is as drawn, and the P plate seen from the input sets the scale
+    assert higher.up[1] / higher.down[1] == pytest.approx(1.0)
+    assert lower.down[0] / lower.down[-1] == pytest.approx(NOMINAL_UNITS[0] / NOMINAL_UNITS[-1])

@@ -114,7 +114,10 @@ specification's ranges (outside CI) and writes `doc/crossings.md`.
 `make flow` takes the controller through the kit's stock OpenROAD flow.
 `make linearity`, `make spectrum` and `make plots` rebuild the model from the
 block runs of the last sign-off run (`RUN=build/signoff/adc`) and write the
-long records and the datasheet's plots. `make images` redraws the arrays'
+long records and the datasheet's plots. `make threshold-curves
+CURVE_RUNS="..." LABEL="..."` rewrites `radix_sar/threshold_curves.py`, the
+floating plates' threshold curves that the model takes, from threshold bench
+runs at tt, ss_cold and ff_hot. `make images` redraws the arrays'
 pictures. `.ci/run` calls `make check`; the clean-clone run at 982e31a took
 27 min 39 s on eight cores (25 min 47 s of it the adc rows), against the
 30 minutes that CI must stay under.
@@ -132,12 +135,12 @@ off. SIGNOFF OPEN means that everything that failed stands in
 
 | folder | holds |
 |---|---|
-| spice/ | one analog block a file; `cdac_p` and `cdac_n` are typed out by `scripts/gen_cdac.py` |
+| spice/ | one analog block a file (the sampling switches share `knee_compensation`); `cdac_p` and `cdac_n` are typed out by `scripts/gen_cdac.py` |
 | rtl/ | the controller `sar_ctrl.sv` |
 | benches/ | ngspice decks, one a bench, and the d_cosim wrapper |
-| radix_sar/ | code arithmetic, weight extraction and trim, the behavioural model and its block runs, measurements, bench drivers, the flow's report reader |
+| radix_sar/ | code arithmetic, weight extraction and trim, the behavioural model, its block runs and its saved threshold curves (generated), measurements, bench drivers, the flow's report reader |
 | flow/ | the controller's OpenROAD flow script, its config.mk and SDC, the activity testbench and the final timing and power script |
-| scripts/ | the arrays' netlist writer, drawing script (GDS to `build/layout/`, never committed) and pictures, the crossings table, the model's long records and the datasheet's plots |
+| scripts/ | the arrays' netlist writer, drawing script (GDS to `build/layout/`, never committed) and pictures, the crossings table, the model's threshold curves, the model's long records and the datasheet's plots |
 | tests/ | pytest cases, test inputs in cases/, planted faults in faults/ |
 | signoff/ | the configurations (`adc.toml`, `cdac.toml`), the locked limits and the pending list |
 | crossings/ | the crossing corners, kept outside signoff/ so that CI does not run them |

@@ -30,41 +30,37 @@ listed in signoff/pending.
 | comparator_noise | ff_rc_high | comparator_noise | 212.8382 uV | at most 250 | met on the schematic |
 | comparator_noise | ss_cold_typ_rc | comparator_noise | 124.9443 uV | at most 250 | met on the schematic |
 | comparator_noise | ss_rc_low | comparator_noise | 131.3901 uV | at most 250 | met on the schematic |
-| convert | ff_hot_1v62 | main_tt | 17.3373 LSB | at most 32 | met on the schematic |
-| convert | ff_hot_1v62 | main | 17.3373 LSB | at most 32 | met on the schematic |
-| dac_settle | ff_hot_1v62 | dac_settling | 2.318108e-05 | at most 1 | met on the schematic |
-| dac_settle | ff_hot_1v62 | fine_half_step | 0.5203516 units | at least 0.45, at most 0.55 | met on the schematic |
-| dac_settle | ff_rc_high | dac_settling | 0.0002438391 | at most 1 | met on the schematic |
-| dac_settle | ff_rc_high | fine_half_step | 0.5115023 units | at least 0.45, at most 0.55 | met on the schematic |
-| dac_settle | ss_cold_typ_rc | dac_settling | 0.0003378155 | at most 1 | met on the schematic |
-| dac_settle | ss_cold_typ_rc | fine_half_step | 0.5149152 units | at least 0.45, at most 0.55 | met on the schematic |
-| dac_settle | ss_rc_low | dac_settling | 0.000346059 | at most 1 | met on the schematic |
-| dac_settle | ss_rc_low | fine_half_step | 0.519994 units | at least 0.45, at most 0.55 | met on the schematic |
-| pedestal | ff_hot_1v62 | charge_bend_lsb (no row) | 1.431 LSB | none | reported |
-| pedestal | ff_hot_1v62 | held_bend_lsb (no row) | 0.1842 LSB | none | reported |
-| pedestal | ff_hot_1v62 | gate_bend_lsb (no row) | 0.02151 LSB | none | reported |
-| pedestal | ff_rc_high | charge_bend_lsb (no row) | 0.9308 LSB | none | reported |
-| pedestal | ff_rc_high | held_bend_lsb (no row) | 0.07728 LSB | none | reported |
-| pedestal | ff_rc_high | gate_bend_lsb (no row) | 0.02019 LSB | none | reported |
-| pedestal | ss_cold_typ_rc | charge_bend_lsb (no row) | 0.9855 LSB | none | reported |
-| pedestal | ss_cold_typ_rc | held_bend_lsb (no row) | 1.245 LSB | none | reported |
-| pedestal | ss_cold_typ_rc | gate_bend_lsb (no row) | 0.01272 LSB | none | reported |
-| pedestal | ss_rc_low | charge_bend_lsb (no row) | 1.325 LSB | none | reported |
-| pedestal | ss_rc_low | held_bend_lsb (no row) | 1.553 LSB | none | reported |
-| pedestal | ss_rc_low | gate_bend_lsb (no row) | 0.004046 LSB | none | reported |
-| sample_switch | ff_hot_1v62 | switch_resistance | 759.491 ohm | at most 2500 | met on the schematic |
-| sample_switch | ff_hot_1v62 | switch_droop | 0.2312243 LSB | at most 0.25 | met on the schematic |
-| sample_switch | ff_hot_1v62 | switch_droop_p_plate | 0.2594133 LSB | at most 0.25 | missed on the schematic |
-| sample_switch | ff_rc_high | switch_resistance | 499.377 ohm | at most 2500 | met on the schematic |
-| sample_switch | ff_rc_high | switch_droop | 0.09304747 LSB | at most 0.25 | met on the schematic |
-| sample_switch | ff_rc_high | switch_droop_p_plate | 0.1117867 LSB | at most 0.25 | met on the schematic |
-| sample_switch | ss_cold_typ_rc | switch_resistance | 2352.836 ohm | at most 2500 | met on the schematic |
-| sample_switch | ss_cold_typ_rc | switch_droop | 0.001012907 LSB | at most 0.25 | met on the schematic |
-| sample_switch | ss_cold_typ_rc | switch_droop_p_plate | 0.03157333 LSB | at most 0.25 | met on the schematic |
-| sample_switch | ss_rc_low | switch_resistance | 2352.836 ohm | at most 2500 | met on the schematic |
-| sample_switch | ss_rc_low | switch_droop | 0.00129024 LSB | at most 0.25 | met on the schematic |
-| sample_switch | ss_rc_low | switch_droop_p_plate | 0.04010667 LSB | at most 0.25 | met on the schematic |
-| threshold | ff_hot_1v62 | threshold_spread | 0.3696 mV | at most 0.35 | missed on the schematic |
-| threshold | ff_rc_high | threshold_spread | 0.29805 mV | at most 0.35 | met on the schematic |
-| threshold | ss_cold_typ_rc | threshold_spread | 0.052 mV | at most 0.35 | met on the schematic |
-| threshold | ss_rc_low | threshold_spread | 0.08935 mV | at most 0.35 | met on the schematic |
+| convert | ff_hot_1v62 | main_tt | 21.3385 LSB | at most 32 | met on the schematic |
+| convert | ff_hot_1v62 | main | 21.3385 LSB | at most 32 | met on the schematic |
+| dac_settle | ff_hot_1v62 | dac_settling | 0.0004119484 | at most 1 | met on the schematic |
+| dac_settle | ff_hot_1v62 | fine_half_step | 0.5198961 units | at least 0.45, at most 0.55 | met on the schematic |
+| dac_settle | ff_rc_high | dac_settling | 6.31775e-06 | at most 1 | met on the schematic |
+| dac_settle | ff_rc_high | fine_half_step | 0.5111818 units | at least 0.45, at most 0.55 | met on the schematic |
+| dac_settle | ss_cold_typ_rc | dac_settling | 0.0005116163 | at most 1 | met on the schematic |
+| dac_settle | ss_cold_typ_rc | fine_half_step | 0.5150086 units | at least 0.45, at most 0.55 | met on the schematic |
+| dac_settle | ss_rc_low | dac_settling | 3.713687e-06 | at most 1 | met on the schematic |
+| dac_settle | ss_rc_low | fine_half_step | 0.5202616 units | at least 0.45, at most 0.55 | met on the schematic |
+| pedestal | ff_hot_1v62 | charge_bend_lsb (no row) | 0.2282 LSB | none | reported |
+| pedestal | ff_hot_1v62 | held_bend_lsb (no row) | 1.208 LSB | none | reported |
+| pedestal | ff_rc_high | charge_bend_lsb (no row) | 0.1905 LSB | none | reported |
+| pedestal | ff_rc_high | held_bend_lsb (no row) | 0.7401 LSB | none | reported |
+| pedestal | ss_cold_typ_rc | charge_bend_lsb (no row) | 0.09969 LSB | none | reported |
+| pedestal | ss_cold_typ_rc | held_bend_lsb (no row) | 0.9394 LSB | none | reported |
+| pedestal | ss_rc_low | charge_bend_lsb (no row) | 0.1916 LSB | none | reported |
+| pedestal | ss_rc_low | held_bend_lsb (no row) | 1.178 LSB | none | reported |
+| sample_switch | ff_hot_1v62 | switch_resistance | 759.3867 ohm | at most 2500 | met on the schematic |
+| sample_switch | ff_hot_1v62 | switch_droop | 0.2501018 LSB | at most 0.25 | missed on the schematic |
+| sample_switch | ff_hot_1v62 | switch_droop_p_plate | 0.2781867 LSB | at most 0.25 | missed on the schematic |
+| sample_switch | ff_rc_high | switch_resistance | 499.3425 ohm | at most 2500 | met on the schematic |
+| sample_switch | ff_rc_high | switch_droop | 0.1017131 LSB | at most 0.25 | met on the schematic |
+| sample_switch | ff_rc_high | switch_droop_p_plate | 0.1237333 LSB | at most 0.25 | met on the schematic |
+| sample_switch | ss_cold_typ_rc | switch_resistance | 2348.944 ohm | at most 2500 | met on the schematic |
+| sample_switch | ss_cold_typ_rc | switch_droop | 0.001032533 LSB | at most 0.25 | met on the schematic |
+| sample_switch | ss_cold_typ_rc | switch_droop_p_plate | 0.03328 LSB | at most 0.25 | met on the schematic |
+| sample_switch | ss_rc_low | switch_resistance | 2348.944 ohm | at most 2500 | met on the schematic |
+| sample_switch | ss_rc_low | switch_droop | 0.0013184 LSB | at most 0.25 | met on the schematic |
+| sample_switch | ss_rc_low | switch_droop_p_plate | 0.04181333 LSB | at most 0.25 | met on the schematic |
+| threshold | ff_hot_1v62 | threshold_spread | 0.0748 mV | at most 0.35 | met on the schematic |
+| threshold | ff_rc_high | threshold_spread | 0.1765 mV | at most 0.35 | met on the schematic |
+| threshold | ss_cold_typ_rc | threshold_spread | 0.0608 mV | at most 0.35 | met on the schematic |
+| threshold | ss_rc_low | threshold_spread | 0.062 mV | at most 0.35 | met on the schematic |

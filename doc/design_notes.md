@@ -199,7 +199,21 @@ ff_hot; pedestal bench, extracted arrays), on-resistance 2349 ohm at
 ss_cold, droop 0.177 and 0.195 LSB (one switch, P plate) at ff_hot, and the
 analog power at tt rose from 23.9 to 26.4 uW (single-bench runs). Among
 21 variants, a knee device of 1 x 1.8 um balanced ss_cold, where it
-overcorrects, against tt and ff_hot.
+overcorrects, against tt and ff_hot. Its seven devices now form a cell of
+their own, knee_compensation, which both switches instantiate.
+
+**Droop at fast, hot and low supply.** At the crossing ff, 1.62 V, 125 C with
+low resistors and capacitors, a held plate drifts 0.250 LSB and the P plate
+0.278 LSB in 700 ns, against the 0.25 of both rows (sample_switch bench,
+`make crossings`; 0.179 and 0.197 LSB at ff_hot, 1.98 V). The drift is the
+same at reltol 1e-5 and 1e-6. Scratch copies split it: with the input
+switch's PMOS 8 um long the P plate drifts 0.206 LSB, with its NMOS 8 um
+long 0.153 LSB, and without the knee compensation 0.264 LSB. The PMOS part
+grows at low supply because its gate, at vdd, stands only 0.42 V above a
+plate at 1.2 V. The NMOS at l 0.3 and 0.35 um drifted more, 0.298 and 0.306
+LSB (the kit's LVT bins), and a longer PMOS or standard-Vt devices would
+raise the on-resistance, 2.35 kohm against 2.5 at ss_cold. The crossing
+stands in signoff/pending.
 
 ## DAC arrays, drivers and reference
 
@@ -380,8 +394,33 @@ common modes, but its search at 0.2 V ended on the edge of its +/-2 mV
 bracket. The figure jumps by 0.3 mV or more with changes that should move
 it little, which the 40 uV of numerical spread does not explain; the
 comparator's decision near its threshold at ff and 0.7 V of common mode has
-to be understood before another mend. The row stands in signoff/pending
-with its figure, 0.485 mV.
+to be understood before another mend. The row stood in signoff/pending
+with 0.485 mV, and with 0.714 mV after the knee compensation and the fixed
+group of 72 units (clean-clone CI run at 982e31a).
+
+**The threshold at ff_hot was the solver's.** The bench ran at reltol 1e-4
+with a 0.5 ns largest step. Both plates float through the whole search, and
+each time step carries their charge from the step before, so the solver's
+tolerance (70 uV at 0.7 V) adds up on them. At ff_hot and 0.7 V of common
+mode the threshold read 0.466 mV after a high decision and -0.248 mV after a
+low one. Waveforms of the two cases at 10 ps showed the same differential
+kick before regeneration (-17 and -22 uV), so nothing in the circuit told
+them apart. Two inverters on each input of the SR latch (a scratch copy, to
+take away the NOR gates' state-dependent load) left 0.404 and 0.310 mV, and
+the same deck at 0.65 and 0.75 V of common mode read 0.09 to 0.11 mV and
+-0.28 to +0.07 mV: no smooth cause moves a threshold like that. The same
+deck at reltol 1e-5 read 0.093 and 0.064 mV, at 1e-6 0.093 and 0.065 mV,
+with gear integration 0.100 and 0.068 mV, and with a 0.05 ns step
+0.093 and 0.062 mV; the design as built, without the latch's inverters,
+read 0.093 and 0.064 mV at 1e-5 too, so the latch was left as it was. The
+bench now runs at reltol 1e-5, 88 s a common mode against 55 s. Its fixed
++/-2 mV bracket about the trial then missed at 0.2 V, where the steps leave
+the plates 2.0 mV above the trial, so each search first reads the plates at
+the nominal end point and halves +/-1 mV about zero plate difference, six
+runs a search as before. Spread at ff_hot 0.175 mV (threshold bench,
+`signoff sim`, one corner). The mends tried above were measured against
+the solver's error; of them only the drivers' wider pull-ups and
+pull-downs are in the design, and they also set the DAC's settling.
 
 ## Weight extraction
 
@@ -481,7 +520,13 @@ capacitance and the bend of its sampled charge (pedestal bench), the
 settling error of steps 1, 2 and 10 and the fine half step (dac_settle),
 the comparator's offset at six common modes from 0.2 to 0.7 V
 (comparator_offset, with that sample's mismatch) and its noise (the .noise
-estimate of comparator_noise). kT/C of both plates is taken from their
+estimate of comparator_noise). To the comparator's own threshold the model
+adds what the floating plates add after a high or a low decision, from the
+threshold bench's curves at tt, ss_cold and ff_hot, which are saved in
+radix_sar/threshold_curves.py (`make threshold-curves`, scripts/
+threshold_curves.py; a run of the threshold bench costs about 9 core-minutes,
+too much for each of the model's 27 runs). The curves move the threshold by
+at most 0.15 mV. kT/C of both plates is taken from their
 capacitance. The MIM mismatch is drawn per group from the kit's own term for
 cap_mim_m3_1 (2.8 % of a 1 x 1 um unit, one sigma), seeded by the sample.
 
@@ -532,7 +577,24 @@ capacitance comes from the pedestal bench, which brings the plate to 0.4 V,
 while the converter ends each conversion wherever the N plate is, between
 0.2 and 0.7 V, and the model has no pedestal difference between the P plate
 in test mode (test switch) and in normal mode (input switch). Neither was
-mended in this design, and the row stands in signoff/pending.
+mended in that design, and the row stood in signoff/pending.
+
+**The N plate's own capacitance.** Read level by level, the difference was
+no gain error: at tt the model sat 0.5 to 0.75 LSB above the transistors
+from 0 to 0.51 V and 1.25 to 1.5 LSB above from 0.69 to 1.2 V, a step at
+mid-scale, where step 1 turns from lowering the N plate to lowering the P
+plate. The model referred the N array's groups (Dn1, Dn3, the shift and
+the trim) to the P plate through the P plate's capacitance less the P
+array plus the N array, so it gave the N plate the P plate's loads. The N
+plate has no test switch and no second knee compensation, and the plates'
+junctions and gates do not hold the charge they hold while tracking. The
+pedestal bench now brings both plates, after they sample 0 V, to 0.2 and
+then 0.6 V and measures each one's capacitance while it holds: 2.8418 pF (P)
+and 2.8458 pF (N) at tt, against 2.8219 pF seen from the input and 2.8326 pF
+that the model had given the N plate, so the N groups weigh 0.24 % more on
+the P plate than the model had them. With that ratio the model's codes at the
+dc bench's levels, on the block runs and trim table of a dc run at tt, sit 0
+to 0.5 LSB above the transistors' (script on the run's logs; 1.5 LSB before).
 
 ## Simulation time
 
@@ -621,11 +683,11 @@ the bench keeps four.
 ## Crossings
 
 `make crossings` runs each block's shortest bench at four crossings of the
-specification's ranges and writes doc/crossings.md. Two rows miss there,
-both at ff, 1.62 V and 125 C with low resistors and capacitors, and both
-are listed in signoff/pending as not mended yet: the P plate held by its
-switches drifts 0.259 LSB in 700 ns (0.179 at ff_hot, where the supply is
-1.98 V), and the comparator's threshold on the floating plates spreads
-0.370 mV (0.328 mV at ff_hot). An earlier run, before the input isolation,
-missed switch_droop at the same crossing with 0.270 LSB; it is 0.231 LSB now.
-
+specification's ranges and writes doc/crossings.md. The first run missed
+two rows at ff, 1.62 V and 125 C with low resistors and capacitors: the P
+plate held by its switches drifted 0.259 LSB in 700 ns, and the comparator's
+threshold on the floating plates spread 0.370 mV. The run after the knee
+compensation and the threshold bench's tighter tolerance (this design)
+meets the threshold row at every crossing (0.061 to 0.177 mV) and misses
+both droop rows at that one crossing, 0.250 and 0.278 LSB (Sampling
+switch, above); the convert bench there reads 21.3 LSB against 32.
