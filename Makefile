@@ -85,10 +85,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the trim, dc and threshold benches each run four to six simulations side
-# by side, so signoff keeps four benches going, not one a core: with one a
-# core about 25 simulations shared the eight cores and each ran at half speed,
-# and five made the adc rows take two minutes longer than four
-SIGNOFF_JOBS ?= 4
+# by side. with some 25 simulations on eight cores each ran at half speed, so
+# the benches' ngspice processes now wait for one of the machine's cores
+# (radix_sar/simulate.py, core_slot), and signoff keeps six benches going to
+# fill them
+SIGNOFF_JOBS ?= 6
 
 signoff: build
 	@for config in $(CONFIGS); do \

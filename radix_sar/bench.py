@@ -13,6 +13,9 @@ with a conversion whose result is not used, so that every conversion that
 counts follows another one, as in a long run.
 """
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -192,6 +195,43 @@ def trim(runs, dithers, name="trim"):
     return table, lifted_code(offset, ZERO_LIFT_UNITS), before, residual, top_p_min
 
 
+def trim_key(header_text, netlist_text, dithers):
+    """What a trim depends on: the models, corner and seed, the cells, the dither codes.
+
+    Comment lines are left out, since signoff names the bench in them."""
+    def cards(text):
+        return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+    text = f"{cards(header_text)}\n{cards(netlist_text)}\n{list(dithers)}"
+    return hashlib.sha256(text.encode()).hexdigest()[:20]
+
+
+def shared_trim(runs, dithers, compute=None):
+    """The trim of this converter at this corner and sample, run once a sign-off run.
+
+    The weights and dc benches trim the same converter with the same decks,
+    so the first to come runs the trim and leaves its result beside the run's
+    benches; the other waits for it and takes it, and says whose it is. A
+    trim that fails leaves nothing, and the other bench then runs its own.
+    """
+    compute = compute or trim
+    key = trim_key(Path(runs.header).read_text(), Path(runs.netlist).read_text(), dithers)
+    folder = runs.folder.parents[1].parent / "trims"
+    folder.mkdir(parents=True, exist_ok=True)
+    stored = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            data = json.loads(stored.read_text())
+            print(f"trim taken from the run in {data['folder']}")
+            return (tuple(data["table"]), data["offset"], data["before"], data["residual"],
+                    data["top_p_min"])
+        table, offset, before, residual, top_p_min = compute(runs, dithers)
+        stored.write_text(json.dumps({
+            "folder": str(runs.folder), "table": list(table), "offset": offset, "before": before,
+            "residual": residual, "top_p_min": top_p_min}))
+        return tuple(table), offset, before, residual, top_p_min
+
+
 # minimum of top_p over the first test-mode conversion, which follows one at 0 V
 TOP_P_PROBE = """meas tran entry when v(sample_n)=0.9 rise=2
 meas tran leave when v(sample_n)=0.9 rise=3
@@ -208,7 +248,7 @@ def write_table(folder, table, offset):
 
 def weights_bench():
     runs = Runs()
-    table, offset, before, residual, top_p_min = trim(runs, dithers())
+    table, offset, before, residual, top_p_min = shared_trim(runs, dithers())
     write_table(runs.folder, table, offset)
     errors = weight_errors([weight / EIGHTHS for weight in table[:LOWER_W3]], runs.array())
     for bit, error in enumerate(errors, 1):
@@ -230,7 +270,7 @@ def level_codes(runs_codes, levels):
 def dc_bench():
     runs = Runs()
     blocks, (table, offset, before, residual, _) = side_by_side(
-        lambda job: job(), [run_blocks, lambda: trim(runs, dithers())])
+        lambda job: job(), [run_blocks, lambda: shared_trim(runs, dithers())])
     write_table(runs.folder, table, offset)
     lsb = runs.vref / FULL_SCALE_CODES
     jobs = []

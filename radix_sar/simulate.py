@@ -1,11 +1,17 @@
 """ngspice runs in a signoff run folder, and the values that they print."""
 
+import fcntl
 import os
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+# one lock file a core, shared by every bench of a sign-off run
+SLOTS = ROOT / "build" / "core_slots"
+SLOT_POLL_S = 0.2
 
 
 class BenchError(RuntimeError):
@@ -19,10 +25,39 @@ def environment(name):
     return value
 
 
+@contextmanager
+def core_slot(folder=SLOTS, count=None):
+    """Holds one of the machine's cores for one ngspice process until the block ends.
+
+    signoff keeps several benches going and each runs its decks side by
+    side; with some 25 processes on eight cores each ran at half the speed
+    that sharing alone would give (design notes, Simulation time), so a deck
+    waits here until a core is free. The order in which decks run does not
+    change what any of them computes.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    count = count or os.cpu_count() or 1
+    while True:
+        for index in range(count):
+            handle = open(folder / f"core{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
+
+
 def ngspice(deck):
-    """Run one deck in its own folder; the log's text, or BenchError on any error."""
+    """Run one deck in its own folder, on a free core; the log's text, or BenchError on any error."""
     log = deck.with_suffix(".log")
-    with open(log, "w") as output:
+    with open(log, "w") as output, core_slot():
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                                 stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")

@@ -92,3 +92,52 @@ def test_threshold_spread_of_nothing_fails():
     assert threshold_points("no thresholds here\n") == []
     with pytest.raises(BenchError):
         threshold_spread([])
+
+
+class FakeRuns:
+    def __init__(self, root, bench, corner, header="* tt\n.temp 27\n", netlist="* cells of bench\nr1 a b 1\n"):
+        self.folder = root / "spec" / bench / corner
+        self.folder.mkdir(parents=True)
+        self.header = self.folder / "header.spice"
+        self.netlist = self.folder / "cells.spice"
+        self.header.write_text(header)
+        self.netlist.write_text(netlist.replace("bench", bench))
+
+
+def test_a_trim_is_run_once_for_both_benches(tmp_path):
+    import threading
+    from radix_sar.bench import shared_trim
+    calls = []
+
+    def compute(runs, dithers):
+        calls.append(runs.folder.name)
+        return (96, 56), 31, -0.5, 0.25, -3.0
+
+    weights = FakeRuns(tmp_path, "weights", "tt")
+    dc = FakeRuns(tmp_path, "dc", "tt")
+    results = []
+    threads = [threading.Thread(target=lambda runs=runs: results.append(shared_trim(runs, (0, 2), compute)))
+               for runs in (weights, dc)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(calls) == 1
+    assert results[0] == results[1] == ((96, 56), 31, -0.5, 0.25, -3.0)
+    # other dither codes, or another corner's models, are another trim
+    shared_trim(dc, (0, 4), compute)
+    other = FakeRuns(tmp_path, "dc", "ss_cold", header="* ss_cold\n.temp -40\n")
+    shared_trim(other, (0, 2), compute)
+    assert len(calls) == 3
+
+
+def test_a_failed_trim_leaves_nothing(tmp_path):
+    from radix_sar.bench import shared_trim
+
+    def broken(runs, dithers):
+        raise BenchError("trim_offset.sp failed")
+
+    runs = FakeRuns(tmp_path, "weights", "tt")
+    with pytest.raises(BenchError):
+        shared_trim(runs, (0, 2), broken)
+    assert shared_trim(runs, (0, 2), lambda runs, dithers: ((1,), 2, 0.0, 0.0, 0.0)) == ((1,), 2, 0.0, 0.0, 0.0)
