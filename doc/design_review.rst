@@ -232,12 +232,11 @@ L6 and what was done about each:
        which the N plate's shift group followed behind a weak pull-up; the
        DAC pull-ups are now 0.32 um a unit and the pull-downs a tenth of
        that, in both drivers.
-     - the project's row threshold_spread (at most 0.35 mV): 0.095, 0.099
-       and 0.486 mV at tt, ss_cold and ff_hot (threshold bench, extracted
-       arrays, with the routes outside the arrays estimated, clean-clone CI
-       run). Not met at ff_hot (0.323 mV before the route estimates), and
-       listed in signoff/pending with its attempts; 0.370 mV at the crossing
-       ff, 1.62 V, 125 C. The model's use of the curve is not built yet.
+     - the project's row threshold_spread (at most 0.35 mV): 0.067, 0.061
+       and 0.175 mV at tt, ss_cold and ff_hot (threshold bench, extracted
+       arrays, clean-clone CI run at 0fe7e9e), once the bench ran at reltol
+       1e-5 (M7); 0.061 to 0.177 mV at the four crossings. The model takes
+       the curves (M7).
    * - L3
      - After trim the code at 0 V was 0 at ss_cold, so the bottom end could
        sit on the clamp.
@@ -286,7 +285,8 @@ Review of the model and the lowered step 3
 The behavioural model and the change that it led to (a sixth trimmed
 weight and a test start with both plates lowered) were reviewed the same
 way, by working cases through the model's arithmetic and the controller's
-sequence.
+sequence. M7 and M8 were found afterwards, while closing the threshold row
+and the model's agreement with the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +321,9 @@ sequence.
        first and are recorded in the design notes; none halved the bend
        within the resolve time.
      - the model's dnl row: at most 0.34, 0.36 and 0.35 LSB over eight
-       samples at tt, ss_cold and ff_hot (model bench, clean-clone CI run);
+       samples at tt, ss_cold and ff_hot (model bench, clean-clone CI run),
+       and 0.35, 0.33 and 0.48 LSB once the model referred the N groups
+       through the plates' hold capacitances (M8; CI run at 0fe7e9e);
        ``tests/test_extract.py`` (a threshold that bends with common mode
        trims W3 lowered apart from W3, and the codes stay even); the logic
        bench's lowered cases.
@@ -344,7 +346,7 @@ sequence.
        hundred instances so that a mismatch sample's own draw stays out of
        it, and scales every MIM device of the netlist by it.
      - the model_agreement row (dc bench): 1.5, 1.75 and 1.5 LSB at tt,
-       ss_cold and ff_hot, not met and listed in signoff/pending.
+       ss_cold and ff_hot after this fix; met after M8.
    * - M5
      - The sampled charge bent by 1.35 LSB at tt and 1.60 LSB at ff_hot,
        because the PMOS channel of the input switch forms only above its
@@ -361,7 +363,7 @@ sequence.
      - pedestal bench (0.35, 0.36 and 0.36 LSB, single-bench runs); sndr:
        58.98, 59.27 and 58.88 dB (model); dc_linearity 0.48, 0.52 and
        0.54 LSB; range_top 988, 977 and 1011; main 20.3, 28.3 and 21.3 LSB
-       (clean-clone CI run, extracted arrays).
+       (clean-clone CI run at 982e31a, extracted arrays).
    * - M6
      - The model bench adds 27 runs of five block benches each, and a
        planted fault on a row with eight samples a corner reruns 24 of
@@ -371,3 +373,35 @@ sequence.
        the pedestal bench, which each model run makes, carries one plate
        instead of two.
      - the clean-clone run at 982e31a took 27 min 39 s.
+   * - M7
+     - The threshold bench ran at reltol 1e-4, and both plates float
+       through the whole search, so the solver's tolerance (70 uV at 0.7 V)
+       added up on them: at ff_hot and 0.7 V the threshold read 0.47 mV
+       after a high decision and -0.25 mV after a low one, and 0.3 mV apart
+       between common modes 50 mV apart. Eight mends of the circuit had
+       been tried against it.
+     - high
+     - The bench runs at reltol 1e-5; 1e-6, gear integration and a 0.05 ns
+       step agree within 3 uV. Each search first reads where the steps
+       leave the plates and halves +/-1 mV about zero plate difference. The
+       model adds the floating plates' threshold after either previous
+       decision from the bench's curves at each corner, saved in
+       radix_sar/threshold_curves.py by scripts/threshold_curves.py.
+     - threshold_spread 0.067, 0.061 and 0.175 mV (clean-clone CI run at
+       0fe7e9e); ``tests/test_threshold_curves.py`` (the curves' reading,
+       and a decision that follows the previous one in both orders).
+   * - M8
+     - The model referred the N array's groups to the P plate as if the N
+       plate held the P plate's loads, and took the P plate's capacitance
+       seen from the input. The N plate has no test switch, and both plates
+       hold less than they track, so Dn1, Dn3 and the shift weighed 0.24 %
+       less in the model than on the transistors: a 0.75 LSB step at
+       mid-scale and half an LSB of offset between the two.
+     - medium
+     - The pedestal bench brings both plates, after they sample 0 V, to 0.2
+       and then 0.6 V and gives each one's capacitance while it holds
+       (2.8418 and 2.8458 pF at tt); the model refers the N groups through
+       their ratio.
+     - model_agreement 0.5, 0.75 and 0.5 LSB at tt, ss_cold and ff_hot
+       (dc bench, clean-clone CI run at 0fe7e9e); ``tests/test_model.py``
+       (the ratio in both orders).

@@ -59,13 +59,13 @@ and mismatch sample, on the extracted arrays.
 | dc_linearity: trimmed codes at eight inputs, end-point line | at most 2 LSB | 0.48, 0.52, 0.54 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
 | test_weights: worst of W1 to W4 against the extracted array | at most 1 LSB | 0.099, 0.162, 0.278 LSB | tt, ss_cold, ff_hot | weights | extracted arrays |
 | test_weights_mismatch (project's row) | at most 1 LSB | 0.079, 0.303 LSB | tt, 2 samples | weights | extracted arrays |
-| dnl: largest DNL after the model's trim | at most 0.5 LSB | 0.34, 0.36, 0.35 LSB, worst of 8 samples | tt, ss_cold, ff_hot | model | model |
+| dnl: largest DNL after the model's trim | at most 0.5 LSB | 0.35, 0.33, 0.48 LSB, worst of 8 samples | tt, ss_cold, ff_hot | model | model |
 | missing_codes | 0 | 0 in every sample | tt, ss_cold, ff_hot | model | model |
-| sndr: -1 dBFS near 10 kHz after trim | at least 57 dB | 58.98, 59.27, 58.88 dB | tt, ss_cold, ff_hot | model | model |
-| model_agreement: model against transistors at the dc levels | at most 1 LSB | 1.5, 1.75, 1.5 LSB: not met, listed in signoff/pending | tt, ss_cold, ff_hot | dc | model and extracted arrays |
+| sndr: -1 dBFS near 10 kHz after trim | at least 57 dB | 58.99, 59.58, 58.43 dB | tt, ss_cold, ff_hot | model | model |
+| model_agreement: model against transistors at the dc levels | at most 1 LSB | 0.5, 0.75, 0.5 LSB | tt, ss_cold, ff_hot | dc | model and extracted arrays |
 | range_top, range_bottom (project's rows) | at most 1022; at least 1 | 988, 977, 1011; 3, 3, 4 | tt, ss_cold, ff_hot | dc | extracted arrays |
 | gain, offset, residual_offset (reported) | none | gain -3.83, -4.76, -1.61 %; offset 22.75, 24.25, 21.25 LSB; residual 3, 3, 4 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
-| threshold_spread (project's row) | at most 0.35 mV | 0.127, 0.086, 0.714 mV: not met at ff_hot, listed in signoff/pending | tt, ss_cold, ff_hot | threshold | extracted arrays |
+| threshold_spread (project's row) | at most 0.35 mV | 0.067, 0.061, 0.175 mV | tt, ss_cold, ff_hot | threshold | extracted arrays |
 | comparator_resolve: 0.6 mV of either sign | at most 10 ns | 5.5, 4.8, 8.0 ns at 0.15, 0.4, 0.7 V | ss_cold | comparator | schematic |
 | comparator_offset: sigma of 30 fixed-seed samples | at most 6 mV | 4.18 mV | tt | comparator_offset | schematic |
 | comparator_noise (project's row), a .noise estimate | at most 250 uV rms | 228 uV | ff_hot | comparator_noise | schematic, estimate |
@@ -79,24 +79,25 @@ and mismatch sample, on the extracted arrays.
 | dac_settling, fine_half_step (project's rows) | at most 1 of budget; 0.45 to 0.55 unit | 0.0005 of budget; 0.511 to 0.520 unit | tt, ss_cold, ff_hot | dac_settle | extracted arrays |
 | array_weights (cdac sign-off): W1 to W4 of the drawn arrays against their unit counts | at most 1 % | 0.32 % | one netlist | arrays | extracted layout |
 | logic_failures, logic_unknowns: the controller in Icarus against the model's vectors | 0 | 0, 0 | none (logic) | logic | RTL |
-| sfdr, dnl_fine (stretch) | at least 72 dB; at most 0.3 LSB | 71.3, 68.6, 73.6 dB; 0.36 LSB | tt, ss_cold, ff_hot | model | model |
+| sfdr, dnl_fine (stretch) | at least 72 dB; at most 0.3 LSB | 72.8, 71.6, 74.7 dB; 0.48 LSB: sfdr not met at ss_cold, dnl_fine not met | tt, ss_cold, ff_hot | model | model |
 
 The figures come from the sign-off run of `make check` on a clean clone at
-commit 982e31a (`signoff run signoff/adc.toml`: SIGNOFF OPEN with only the
-rows in `signoff/pending` open; `signoff run signoff/cdac.toml`: SIGNOFF
-PASS). The commit after it changed only the documents and the records. signoff's own tables call the analog
-runs schematic, since every transistor is; the arrays in them are the
+commit 0fe7e9e (`signoff run signoff/adc.toml`: SIGNOFF PASS, every row met;
+`signoff run signoff/cdac.toml`: SIGNOFF PASS); the run at 35998d2, before
+the benches shared the machine's cores and one trim a corner, gave every
+figure the same. The commit after it changes only the documents and the
+model's long records. signoff's own tables call the
+analog runs schematic, since every transistor is; the arrays in them are the
 extracted ones. The model's long records, DNL and INL over the whole range
 and 65536-sample spectra, are in `doc/linearity.md` and `doc/spectrum.md`;
 the datasheet is `doc/datasheet.md`.
 
-Not met, and listed in `signoff/pending` with its figure and attempts:
-model_agreement at every corner and threshold_spread at ff_hot. The model
-takes the comparator's threshold from the comparator_offset bench and not
-from the floating-plate threshold bench, which is listed there too. At one
-crossing outside the CI corners (ff, 1.62 V, 125 C) two rows missed before
-the knee compensation and the new fixed groups (see `doc/crossings.md`);
-the crossings were not rerun, and both stay listed.
+Every row of the specification is met at its corners. The stretch rows
+sfdr (71.6 dB at ss_cold against 72) and dnl_fine (0.48 LSB at ff_hot against
+0.3) are not. Outside the CI corners, at the crossing ff, 1.62 V, 125 C with
+low resistors and capacitors, a held plate drifts 0.250 LSB and the P plate
+0.278 LSB in 700 ns against the project's 0.25 (`doc/crossings.md`); that
+crossing is listed in `signoff/pending` with its attempts.
 
 ## Set-up and use
 
@@ -118,8 +119,8 @@ long records and the datasheet's plots. `make threshold-curves
 CURVE_RUNS="..." LABEL="..."` rewrites `radix_sar/threshold_curves.py`, the
 floating plates' threshold curves that the model takes, from threshold bench
 runs at tt, ss_cold and ff_hot. `make images` redraws the arrays'
-pictures. `.ci/run` calls `make check`; the clean-clone run at 982e31a took
-27 min 39 s on eight cores (25 min 47 s of it the adc rows), against the
+pictures. `.ci/run` calls `make check`; the clean-clone run at 0fe7e9e took
+21 min 32 s on eight cores (20 min 5 s of it the adc rows), against the
 30 minutes that CI must stay under.
 
 Tools: ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD and

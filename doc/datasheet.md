@@ -68,31 +68,33 @@ noise dithers the mean.
 
 ## Performance
 
-Figures of the sign-off run of the clean-clone CI run at commit 982e31a.
+Figures of the sign-off run of the clean-clone CI run at commit 0fe7e9e.
 "Extracted arrays" means the transistors on the schematic with both drawn
 capacitor arrays extracted; "model" means the behavioural model with its
 parameters from block runs at the same corner and mismatch sample.
 
 | parameter | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| DNL after trim, worst of 8 mismatch samples | within 0.5 LSB | 0.34 LSB | 0.36 LSB | 0.35 LSB | model |
+| DNL after trim, worst of 8 mismatch samples | within 0.5 LSB | 0.35 LSB | 0.33 LSB | 0.48 LSB | model |
 | missing codes after trim | none | 0 | 0 | 0 | model |
-| SNDR, -1 dBFS, 10.01 kHz, 4096 samples | at least 57 dB | 58.98 dB | 59.27 dB | 58.88 dB | model |
-| SFDR, same record | 72 dB (stretch) | 71.3 dB | 68.6 dB | 73.6 dB | model |
+| SNDR, -1 dBFS, 10.01 kHz, 4096 samples | at least 57 dB | 58.99 dB | 59.58 dB | 58.43 dB | model |
+| SFDR, same record | 72 dB (stretch) | 72.8 dB | 71.6 dB | 74.7 dB | model |
 | trimmed codes at eight DC inputs against the end-point line | within 2 LSB | 0.48 LSB | 0.52 LSB | 0.54 LSB | extracted arrays |
 | test-mode weights W1 to W4 against the array | within 1 LSB | 0.10 LSB | 0.16 LSB | 0.28 LSB | extracted arrays |
+| model codes against the transistors' at the same eight inputs | within 1 LSB | 0.5 LSB | 0.75 LSB | 0.5 LSB | model and extracted arrays |
 | gain error after trim | reported | -3.83 % | -4.76 % | -1.61 % | extracted arrays |
 | offset before trim, code 32 | reported | 22.75 LSB | 24.25 LSB | 21.25 LSB | extracted arrays |
 | code at 0 V and at 1.2 V after trim | 1 to 1022 | 3, 988 | 3, 977 | 4, 1011 | extracted arrays |
+| comparator threshold on the floating plates, spread over 0.2 to 0.7 V and either previous decision | at most 0.35 mV | 0.067 mV | 0.061 mV | 0.175 mV | extracted arrays |
 | comparator offset sigma (30 samples) | at most 6 mV | 4.18 mV | | | schematic |
 | comparator noise, a .noise estimate | at most 0.25 mV rms | 0.168 mV | | 0.228 mV | schematic |
 | comparator resolve time, 0.6 mV, 0.15 to 0.7 V | at most 10 ns | | 8.0 ns | | schematic |
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
 capacitors) and ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors).
-Over the whole range a ramp of 1024 points a code gives DNL from -0.24 to
-+0.21 LSB and INL from -0.10 to +0.64 LSB at tt, and a 65536-sample sine
-59.01 dB of SNDR (model; `doc/linearity.md` and `doc/spectrum.md` hold every
+Over the whole range a ramp of 1024 points a code gives DNL from -0.16 to
++0.21 LSB and INL from -0.17 to +0.50 LSB at tt, and a 65536-sample sine
+59.02 dB of SNDR (model; `doc/linearity.md` and `doc/spectrum.md` hold every
 corner).
 
 ![DNL and INL](dnl_inl.png)
@@ -132,11 +134,15 @@ netgen. The P array holds 916 units on a 25 x 37 grid, the N array 928 on
 
 ## Rows not met
 
+Every row of the specification is met at tt, ss_cold and ff_hot. Not met:
+
 | row | figure | reason |
 |---|---|---|
-| model_agreement (at most 1 LSB) | 1.5, 1.75 and 1.5 LSB | the model's gain is about 0.1 % above the converter's and its offset half an LSB higher; its plate capacitance is measured at one plate voltage, and it has no pedestal difference between the test switch and the input switch |
-| threshold_spread (project's row, at most 0.35 mV) | 0.714 mV at ff_hot | the comparator's threshold on the floating plates follows the decision path at ff and 0.7 V of common mode; eight attempts are recorded in the design notes |
+| sfdr (stretch, at least 72 dB) | 71.6 dB at ss_cold | not analysed |
+| dnl_fine (stretch, at most 0.3 LSB) | 0.48 LSB at ff_hot, worst of 8 samples | not analysed; the model at ff_hot without mismatch gives 0.31 LSB (a script on the block runs of the CI run at 35998d2) |
+| switch_droop, switch_droop_p_plate at the crossing ff, 1.62 V, 125 C, low resistors and capacitors (project's rows, outside the CI corners) | 0.250 and 0.278 LSB against 0.25 | the input switch's LVT devices leak more at low supply; a longer or standard-Vt device would raise the on-resistance at ss_cold (design notes, Sampling switch) |
 
 The model takes the comparator's threshold from the offset bench with
-1 kohm sources, not from the floating-plate bench, whose runs would cost
-each of the model's 27 runs about seven core-minutes.
+1 kohm sources, with that sample's mismatch, and adds the floating plates'
+share after a high or a low decision from the threshold bench's curves at
+each corner (radix_sar/threshold_curves.py).

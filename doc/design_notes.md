@@ -595,6 +595,10 @@ that the model had given the N plate, so the N groups weigh 0.24 % more on
 the P plate than the model had them. With that ratio the model's codes at the
 dc bench's levels, on the block runs and trim table of a dc run at tt, sit 0
 to 0.5 LSB above the transistors' (script on the run's logs; 1.5 LSB before).
+model_agreement is 0.5, 0.75 and 0.5 LSB at tt, ss_cold and ff_hot
+(clean-clone CI run at 0fe7e9e). The corrected ratio moved the model's DNL:
+the worst of eight samples is 0.35, 0.33 and 0.48 LSB (0.34, 0.36 and 0.35
+before), against the 0.5 of the dnl row.
 
 ## Simulation time
 
@@ -649,6 +653,21 @@ of the bend (0.02 LSB once the isolation was in); the model's pedestal run
 takes 21 s instead of about 30 s at tt. The clean-clone run with four
 benches and the single plate took 27 min 39 s (25 min 47 s for the adc
 rows, 84 s for the faults).
+
+**CI with the threshold bench at reltol 1e-5.** The clean-clone run at
+35998d2 passed every row but took 43 min 56 s (42 min of adc rows): the
+threshold decks take 1.6 times as long, and the weights benches took 11 to
+12 minutes and the dc benches 12 to 17 minutes a corner with some 20
+simulations sharing the cores. Two changes, neither of which moves a
+computed figure: every ngspice process of the project's benches now waits
+for one of the machine's cores (a lock file a core, radix_sar/simulate.py),
+and the weights and dc benches at a corner share one trim, which the first
+of them runs and the other takes (the same decks, keyed by the models,
+cells and dither codes; the dc bench says whose trim it took). signoff keeps
+six benches going. The clean-clone run at 0fe7e9e took 21 min 32 s (20 min
+5 s of adc rows, 51 s of faults): the weights benches 4 to 6 minutes, the dc
+benches 5 to 8, a model run 25 to 130 s, and every figure of values.csv as
+at 35998d2.
 
 ## Benches and scripts
 
