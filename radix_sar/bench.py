@@ -215,7 +215,7 @@ def shared_trim(runs, dithers, compute=None):
     """
     compute = compute or trim
     key = trim_key(Path(runs.header).read_text(), Path(runs.netlist).read_text(), dithers)
-    folder = runs.folder.parents[1].parent / "trims"
+    folder = runs.folder.parents[2] / "trims"
     folder.mkdir(parents=True, exist_ok=True)
     stored = folder / f"{key}.json"
     with open(folder / f"{key}.lock", "w") as lock:
@@ -223,13 +223,13 @@ def shared_trim(runs, dithers, compute=None):
         if stored.exists():
             data = json.loads(stored.read_text())
             print(f"trim taken from the run in {data['folder']}")
-            return (tuple(data["table"]), data["offset"], data["before"], data["residual"],
-                    data["top_p_min"])
-        table, offset, before, residual, top_p_min = compute(runs, dithers)
-        stored.write_text(json.dumps({
-            "folder": str(runs.folder), "table": list(table), "offset": offset, "before": before,
-            "residual": residual, "top_p_min": top_p_min}))
-        return tuple(table), offset, before, residual, top_p_min
+        else:
+            table, offset, before, residual, top_p_min = compute(runs, dithers)
+            data = {"folder": str(runs.folder), "table": list(table), "offset": offset,
+                    "before": before, "residual": residual, "top_p_min": top_p_min}
+            stored.write_text(json.dumps(data))
+    return (tuple(data["table"]), data["offset"], data["before"], data["residual"],
+            data["top_p_min"])
 
 
 # minimum of top_p over the first test-mode conversion, which follows one at 0 V
@@ -393,6 +393,14 @@ def threshold_points(text):
     return points
 
 
+def single_threshold(text, source):
+    """The one (common mode, after high, after low) that a deck of one common mode printed."""
+    points = threshold_points(text)
+    if len(points) != 1:
+        raise BenchError(f"{source} printed {len(points)} thresholds, expected 1")
+    return points[0]
+
+
 def threshold_bench():
     """benches/threshold.sp split into one deck a common mode, run side by side."""
     folder = Path(environment("SIGNOFF_DIR"))
@@ -408,10 +416,7 @@ def threshold_bench():
             (".csparam first_cm=0\n", f".csparam first_cm={index}\n"),
             (f".csparam last_cm={last[0]}\n", f".csparam last_cm={index}\n")))
         text = ngspice(deck)
-        points = threshold_points(text)
-        if len(points) != 1:
-            raise BenchError(f"{deck.name} printed {len(points)} thresholds, expected 1")
-        return points[0], probe(text, "path_errors"), probe(text, "bracket_errors")
+        return single_threshold(text, deck.name), probe(text, "path_errors"), probe(text, "bracket_errors")
 
     results = side_by_side(run, range(int(last[0]) + 1))
     path_errors = sum(result[1] for result in results)

@@ -257,9 +257,10 @@ def core_from_blocks(blocks, seed=None, noise_seed=1):
     def drawn(cell):
         return sum(farads - blocks.groups[key] for key, farads in groups.items() if key[0] == cell)
 
-    plate_p = blocks.plate_f + drawn("cdac_p")
-    plate_n = blocks.hold_f[1] + drawn("cdac_n")
-    to_p = (blocks.hold_f[0] + drawn("cdac_p")) / plate_n
+    drawn_p, drawn_n = drawn("cdac_p"), drawn("cdac_n")
+    plate_p = blocks.plate_f + drawn_p
+    plate_n = blocks.hold_f[1] + drawn_n
+    to_p = (blocks.hold_f[0] + drawn_p) / plate_n
 
     down = [group(groups, "cdac_p", f"pdp{step}") for step in range(1, STEPS + 1)]
     up = [group(groups, "cdac_n", f"ndn{step}") * to_p if step in DOWN_N_STEPS

@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from radix_sar.bench import threshold_points  # noqa: E402
+from radix_sar.bench import single_threshold  # noqa: E402
 from radix_sar.simulate import BenchError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -32,10 +32,7 @@ def corner_curve(folder):
         raise BenchError(f"{folder} holds {len(logs)} threshold decks' logs, expected {COMMON_MODES}")
     points = []
     for log in logs:
-        found = threshold_points(log.read_text(errors="replace"))
-        if len(found) != 1:
-            raise BenchError(f"{log} printed {len(found)} thresholds, expected 1")
-        common_mode_mv, high, low = found[0]
+        common_mode_mv, high, low = single_threshold(log.read_text(errors="replace"), log)
         points.append((common_mode_mv / 1000.0, high, low))
     points.sort()
     if len({point[0] for point in points}) != COMMON_MODES:
