@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build layout images convert trim flow linearity spectrum plots threshold-curves test check signoff pending crossings clean
+.PHONY: all setup build layout images convert trim flow linearity spectrum plots yield threshold-curves test check signoff pending crossings clean
 
 .DEFAULT_GOAL := all
 include mk/ctrl.mk
@@ -69,6 +69,26 @@ spectrum:
 
 plots:
 	$(PYTHON) scripts/model_records.py plots $(RUN) doc --label "$(LABEL)"
+
+# the model bench over fixed-seed mismatch samples at each CI corner, outside
+# CI. a sample takes about a core-minute, so the default run takes some 40
+# minutes on eight cores. CI's sign-off run takes signoff's default seed 0
+# (samples 1 to 8), and this seed draws samples of its own (42420001 on)
+YIELD_CORNERS := tt ss_cold ff_hot
+YIELD_SAMPLES ?= 100
+YIELD_SEED ?= 4242
+YIELD_LABEL ?=
+
+yield: build
+	@rm -rf build/yield && mkdir -p build/yield
+	@for corner in $(YIELD_CORNERS); do \
+	  echo "== model at $$corner, $(YIELD_SAMPLES) samples, log in build/yield/$$corner.log"; \
+	  signoff sim signoff/adc.toml model --corner $$corner --samples $(YIELD_SAMPLES) \
+	    --seed $(YIELD_SEED) -j $(JOBS) --out build/yield/$$corner \
+	    > build/yield/$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) scripts/yield_record.py build/yield doc/yield.md --seed $(YIELD_SEED) \
+	  --samples $(YIELD_SAMPLES) --corners $(YIELD_CORNERS) $(if $(YIELD_LABEL),--label "$(YIELD_LABEL)")
 
 # the floating plates' threshold curves that the model takes, from threshold
 # bench runs at tt, ss_cold and ff_hot (a sign-off run folder, or the --out

@@ -31,7 +31,7 @@ vdecision decision 0 pwl(0 0
 xcontroller clk rst_n decision sample_p sample_t sample_n
 + dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
 + up10 up9 up8 up7 up6 up5 up4 up3 up2 up1
-+ shift trim5 trim4 trim3 trim2 trim1 trim0 fine2 fine1 fine0 cmp_en
++ shift trim6 trim5 trim4 trim3 trim2 trim1 trim0 fine2 fine1 fine0 cmp_en
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 eoc
 + sar_ctrl_cosim
@@ -50,9 +50,9 @@ xload_cmp_en cmp_en 0 0 vdd vdd cmp_en_b sky130_fd_sc_hd__inv_1
 set num_threads=1
 
 * trim with unequal weights, then a normal conversion and a test conversion (bit 3 forced high, dither 5)
-echo 2251 1193 646 338 187 29 > ctrl_cosim_trim.txt
-echo 0 0 0 0 > ctrl_cosim_tests.txt
-echo 1 3 1 5 >> ctrl_cosim_tests.txt
+echo 2251 1193 646 338 187 96 646 29 0 > ctrl_cosim_trim.txt
+echo 0 0 0 0 0 > ctrl_cosim_tests.txt
+echo 1 3 1 5 0 >> ctrl_cosim_tests.txt
 
 tran 1n 2.3u
 rusage trantime

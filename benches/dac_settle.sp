@@ -46,14 +46,15 @@ xswtest gnd_sense top_p vss vdd vss test_switch
 xswref gnd_sense top_n sample_on sample_b vdd vss sample_switch
 
 * p side. groups that stay put take their driver's input from a rail, which
-* is where their kit inverter would sit: dp at vref, up and fine at ground
+* is where their kit inverter would sit: dp and t6 at vref, up and fine at
+* ground
 xdrvp dp1_b vss vss vss vss vss vss vss vss dp10_b
-+ up2_b vdd vdd vdd vdd vdd vdd vdd vdd vdd q4_b sample_on
++ up2_b vdd vdd vdd vdd vdd vdd vdd vss vdd vdd q4_b sample_on
 + pdp1 pdp2 pdp3 pdp4 pdp5 pdp6 pdp7 pdp8 pdp9 pdp10
-+ pup2 pup4 pup5 pup6 pup7 pup8 pup9 pup10 pq1 pq2 pq4 fine
++ pup2 pup4 pup5 pup6 pup7 pup8 pup9 pup10 pt6 pq1 pq2 pq4 fine
 + vref vdd vss dac_driver_p
 xcdacp top_p pdp1 pdp2 pdp3 pdp4 pdp5 pdp6 pdp7 pdp8 pdp9 pdp10
-+ pup2 pup4 pup5 pup6 pup7 pup8 pup9 pup10 fine pq1 pq2 pq4 vss cdac_p
++ pup2 pup4 pup5 pup6 pup7 pup8 pup9 pup10 pt6 fine pq1 pq2 pq4 vss cdac_p
 
 * n side, every trim group rises with the shift (trim_offset 63)
 xdrvn vss vss s_b s_b s_b s_b s_b s_b s_b

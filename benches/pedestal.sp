@@ -39,7 +39,8 @@ xhold sample vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
 xpr_b probe vss vss vdd vdd probe_b sky130_fd_sc_hd__inv_2
 xpr probe_b vss vss vdd vdd probe_on sky130_fd_sc_hd__inv_2
 
-* dac inputs at their sampling levels: dp groups at vref, the rest at ground
+* dac inputs at their sampling levels: dp groups and t6 at vref, the rest at
+* ground
 xdp_level vdd vss vss vdd vdd dp_b sky130_fd_sc_hd__inv_2
 xup_level vss vss vss vdd vdd up_b sky130_fd_sc_hd__inv_2
 xdn_level vss vss vss vdd vdd dn_b sky130_fd_sc_hd__buf_2
@@ -52,12 +53,12 @@ xswin_a vin_a top_p sp_on sp_b vdd vss sample_switch
 xswtest_a gnd_sense top_p st_on vdd vss test_switch
 cwire_p top_p vss 10f
 xdrvp_a dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b dp_b
-+ up_b up_b up_b up_b up_b up_b up_b up_b up_b up_b up_b sp_on
++ up_b up_b up_b up_b up_b up_b up_b up_b dp_b up_b up_b up_b sp_on
 + pdp1_a pdp2_a pdp3_a pdp4_a pdp5_a pdp6_a pdp7_a pdp8_a pdp9_a pdp10_a
-+ pup2_a pup4_a pup5_a pup6_a pup7_a pup8_a pup9_a pup10_a pq1_a pq2_a pq4_a fine_a
++ pup2_a pup4_a pup5_a pup6_a pup7_a pup8_a pup9_a pup10_a pt6_a pq1_a pq2_a pq4_a fine_a
 + vref vdd vss dac_driver_p
 xcdacp_a top_p pdp1_a pdp2_a pdp3_a pdp4_a pdp5_a pdp6_a pdp7_a pdp8_a pdp9_a pdp10_a
-+ pup2_a pup4_a pup5_a pup6_a pup7_a pup8_a pup9_a pup10_a fine_a pq1_a pq2_a pq4_a vss cdac_p
++ pup2_a pup4_a pup5_a pup6_a pup7_a pup8_a pup9_a pup10_a pt6_a fine_a pq1_a pq2_a pq4_a vss cdac_p
 vmeter_a common meter_a 0
 xprobe_a top_p probe_on meter_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

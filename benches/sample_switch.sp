@@ -51,13 +51,13 @@ xpair_isolation pair_plate pair_gates gnd_sense closed_on open_on vdd vss plate_
 
 * each plate is a whole p array with its wiring
 xlow_array low_plate vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss cdac_p
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss cdac_p
 cwire_low low_plate vss 50f
 xhigh_array high_plate vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss cdac_p
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss cdac_p
 cwire_high high_plate vss 50f
 xpair_array pair_plate vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss cdac_p
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss cdac_p
 cwire_pair pair_plate vss 50f
 
 .csparam reference_v={vref}

@@ -4,7 +4,7 @@ module sar_ctrl_tb;
 
     localparam real HALF_PERIOD = 31.25;
     localparam int MAX_CASES = 4096;
-    localparam int FIELDS = 40;
+    localparam int FIELDS = 42;
     localparam int REPORTED = 20;
     localparam int NONE = -1;
 
@@ -17,9 +17,10 @@ module sar_ctrl_tb;
     logic        test_force;
     logic [2:0]  test_dither;
     logic        test_lower;
-    logic [11:0] trim_weight1, trim_weight2, trim_weight3, trim_weight4, trim_weight5;
+    logic [11:0] trim_weight1, trim_weight2, trim_weight3, trim_weight4, trim_weight5, trim_weight6;
     logic [11:0] trim_weight3_lower;
     logic [5:0]  trim_offset;
+    logic        trim_offset_extend;
 
     always #(HALF_PERIOD) clk = !clk;
 
@@ -31,7 +32,7 @@ module sar_ctrl_tb;
         logic [10:1] dp;
         logic [10:1] up;
         logic        shift;
-        logic [5:0]  trim;
+        logic [6:0]  trim;
         logic [2:0]  fine;
         logic        cmp_en;
         logic [9:0]  code;
@@ -44,17 +45,17 @@ module sar_ctrl_tb;
 
     sar_ctrl dut (
         .clk, .rst_n, .decision, .test_en, .test_bit, .test_force, .test_dither, .test_lower,
-        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5,
-        .trim_weight3_lower, .trim_offset,
+        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5, .trim_weight6,
+        .trim_weight3_lower, .trim_offset, .trim_offset_extend,
         .sample_p(out.sample_p), .sample_t(out.sample_t), .sample_n(out.sample_n),
         .dp(out.dp), .up(out.up), .shift(out.shift), .trim(out.trim), .fine(out.fine),
         .cmp_en(out.cmp_en), .code(out.code), .raw(out.raw), .eoc(out.eoc)
     );
 
-    sar_ctrl #(.W6(12'd101), .W7(12'd53), .W8(12'd30), .W9(12'd15), .W10(12'd9)) dut_alt (
+    sar_ctrl #(.W7(12'd53), .W8(12'd30), .W9(12'd15), .W10(12'd9)) dut_alt (
         .clk, .rst_n, .decision, .test_en, .test_bit, .test_force, .test_dither, .test_lower,
-        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5,
-        .trim_weight3_lower, .trim_offset,
+        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5, .trim_weight6,
+        .trim_weight3_lower, .trim_offset, .trim_offset_extend,
         .sample_p(alt.sample_p), .sample_t(alt.sample_t), .sample_n(alt.sample_n),
         .dp(alt.dp), .up(alt.up), .shift(alt.shift), .trim(alt.trim), .fine(alt.fine),
         .cmp_en(alt.cmp_en), .code(alt.code), .raw(alt.raw), .eoc(alt.eoc)
@@ -62,8 +63,8 @@ module sar_ctrl_tb;
 
     // vectors, one entry a case
     logic [9:0]  settings [MAX_CASES];
-    logic [71:0] weights [MAX_CASES];
-    logic [5:0]  offsets [MAX_CASES];
+    logic [83:0] weights [MAX_CASES];
+    logic [6:0]  offsets [MAX_CASES];
     logic [10:0] raws [MAX_CASES];
     logic [9:0]  codes [MAX_CASES];
     logic [2:0]  fines [MAX_CASES];
@@ -77,12 +78,12 @@ module sar_ctrl_tb;
     int          case_count = 0;
 
     function automatic int field_limit(input int field);
-        if (field == 0 || field == 2 || field == 4) return 1;
+        if (field == 0 || field == 2 || field == 4 || field == 13) return 1;
         if (field == 1) return 15;
-        if (field == 3 || field == 14 || field == 16) return 7;
-        if (field >= 5 && field <= 10) return 4095;
-        if (field == 11) return 63;
-        if (field == 12) return 2047;
+        if (field == 3 || field == 16 || field == 18) return 7;
+        if (field >= 5 && field <= 11) return 4095;
+        if (field == 12) return 63;
+        if (field == 14) return 2047;
         return 1023;
     endfunction
 
@@ -102,13 +103,13 @@ module sar_ctrl_tb;
             line_number++;
             if (text.len() == 0 || text[0] == "#" || text == "\n") continue;
             found = $sscanf(text,
-                "%d %d %d %d %d %d %d %d %d %d %d %d %h %d %d %d %d %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %s",
+                "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %h %d %d %d %d %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %s",
                 values[0], values[1], values[2], values[3], values[4], values[5], values[6], values[7],
                 values[8], values[9], values[10], values[11], values[12], values[13], values[14],
                 values[15], values[16], values[17], values[18], values[19], values[20], values[21],
                 values[22], values[23], values[24], values[25], values[26], values[27], values[28],
                 values[29], values[30], values[31], values[32], values[33], values[34], values[35],
-                values[36], values[37], values[38], values[39], extra);
+                values[36], values[37], values[38], values[39], values[40], values[41], extra);
             if (found != FIELDS) $fatal(1, "%s line %0d: %0d fields, expected %0d", path, line_number, found, FIELDS);
             for (int field = 0; field < FIELDS; field++)
                 if (values[field] < 0 || values[field] > field_limit(field))
@@ -117,19 +118,19 @@ module sar_ctrl_tb;
             if (case_count == MAX_CASES) $fatal(1, "%s: more than %0d cases", path, MAX_CASES);
             settings[case_count] = {values[0][0], values[1][3:0], values[2][0], values[3][2:0], values[4][0]};
             weights[case_count] = {values[5][11:0], values[6][11:0], values[7][11:0], values[8][11:0],
-                                   values[9][11:0], values[10][11:0]};
-            offsets[case_count] = values[11];
-            raws[case_count] = values[12];
-            codes[case_count] = values[13];
-            fines[case_count] = values[14];
-            codes_alt[case_count] = values[15];
-            fines_alt[case_count] = values[16];
-            dp_sampling[case_count] = values[17];
-            dp_shifted[case_count] = values[18];
-            up_shifted[case_count] = values[19];
+                                   values[9][11:0], values[10][11:0], values[11][11:0]};
+            offsets[case_count] = {values[13][0], values[12][5:0]};
+            raws[case_count] = values[14];
+            codes[case_count] = values[15];
+            fines[case_count] = values[16];
+            codes_alt[case_count] = values[17];
+            fines_alt[case_count] = values[18];
+            dp_sampling[case_count] = values[19];
+            dp_shifted[case_count] = values[20];
+            up_shifted[case_count] = values[21];
             for (int k = 1; k <= 10; k++) begin
-                dp_steps[case_count][k] = values[19 + k];
-                up_steps[case_count][k] = values[29 + k];
+                dp_steps[case_count][k] = values[21 + k];
+                up_steps[case_count][k] = values[31 + k];
             end
             case_count++;
         end
@@ -174,7 +175,7 @@ module sar_ctrl_tb;
     endtask
 
     task automatic expect_dac(input logic [10:1] dp, input logic [10:1] up, input logic shift,
-                              input logic [5:0] trim, input logic cmp_en);
+                              input logic [6:0] trim, input logic cmp_en);
         expect_bits("dp", out.dp, dp);
         expect_bits("up", out.up, up);
         expect_bits("shift", out.shift, shift);
@@ -198,7 +199,7 @@ module sar_ctrl_tb;
 
     task automatic expect_reset_levels();
         expect_samples(1'b0, 1'b0);
-        expect_dac('1, '0, 1'b0, 6'd0, 1'b0);
+        expect_dac('1, '0, 1'b0, 7'd0, 1'b0);
         expect_fine(3'd0, 3'd0);
         expect_result(10'd0, 10'd0, 11'd0, 1'b0);
     endtask
@@ -240,8 +241,9 @@ module sar_ctrl_tb;
 
     task automatic apply_settings(input int n);
         {test_en, test_bit, test_force, test_dither, test_lower} = settings[n];
-        {trim_weight1, trim_weight2, trim_weight3, trim_weight4, trim_weight5, trim_weight3_lower} = weights[n];
-        trim_offset = offsets[n];
+        {trim_weight1, trim_weight2, trim_weight3, trim_weight4, trim_weight5, trim_weight6,
+         trim_weight3_lower} = weights[n];
+        {trim_offset_extend, trim_offset} = offsets[n];
     endtask
 
     task automatic scramble_settings();
@@ -249,7 +251,7 @@ module sar_ctrl_tb;
         {trim_weight1, trim_weight2} = $random(seed);
         {trim_weight3, trim_weight4} = $random(seed);
         {trim_weight5, trim_offset} = $random(seed);
-        trim_weight3_lower = $random(seed);
+        {trim_weight6, trim_weight3_lower, trim_offset_extend} = $random(seed);
     endtask
 
     // one conversion, entered 1 ns after the rising edge of cycle 0 with its
@@ -284,7 +286,7 @@ module sar_ctrl_tb;
             @(negedge clk) #1.0;
             where = $sformatf("falling edge of cycle %0d", cycle);
             expect_samples(1'b1, test);
-            expect_dac(dp_sampling[n], '0, 1'b0, 6'd0, 1'b0);
+            expect_dac(dp_sampling[n], '0, 1'b0, 7'd0, 1'b0);
             expect_fine(3'd0, 3'd0);
             expect_result(last_code, last_code_alt, last_raw, presented && cycle < 3);
         end

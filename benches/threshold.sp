@@ -91,6 +91,7 @@ rtrim2 trim_low trim2 50
 rtrim3 trim_high trim3 50
 rtrim4 trim_low trim4 50
 rtrim5 trim_high trim5 50
+rtrim6 trim_low trim6 50
 vfine fine_low 0 0
 rfine0 fine_low fine0 50
 rfine1 fine_low fine1 50
@@ -100,7 +101,7 @@ xcore vin gnd_sense vref clk_pad clk decision
 + sample_p sample_t sample_n
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10
 + up1 up2 up3 up4 up5 up6 up7 up8 up9 up10
-+ shift trim0 trim1 trim2 trim3 trim4 trim5 fine0 fine1 fine2 cmp_en
++ shift trim0 trim1 trim2 trim3 trim4 trim5 trim6 fine0 fine1 fine2 cmp_en
 + vdd vss sar_core
 
 .csparam supply_v={vdd}

@@ -11,7 +11,7 @@ module sar_ctrl_activity;
     logic        rst_n = 1'b0;
     logic        decision = 1'b0;
     logic [10:1] dp, up;
-    logic [5:0]  trim;
+    logic [6:0]  trim;
     logic [2:0]  fine;
     logic [9:0]  code;
     logic [10:0] raw;
@@ -25,8 +25,8 @@ module sar_ctrl_activity;
         .clk, .rst_n, .decision,
         .test_en(1'b0), .test_bit(4'd0), .test_force(1'b0), .test_dither(3'd0), .test_lower(1'b0),
         .trim_weight1(12'd2240), .trim_weight2(12'd1200), .trim_weight3(12'd640),
-        .trim_weight4(12'd344), .trim_weight5(12'd184), .trim_weight3_lower(12'd640),
-        .trim_offset(6'd32),
+        .trim_weight4(12'd344), .trim_weight5(12'd184), .trim_weight6(12'd96),
+        .trim_weight3_lower(12'd640), .trim_offset(6'd32), .trim_offset_extend(1'b0),
         .sample_p, .sample_t, .sample_n, .dp, .up, .shift, .trim, .fine,
         .cmp_en, .code, .raw, .eoc
     );

@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from .blocks import describe, run_blocks
-from .code import EIGHTHS, LOWER_W3, NOMINAL_WEIGHTS, OFFSET_MID, Setting
+from .code import EIGHTHS, LOWER_W3, NOMINAL_WEIGHTS, OFFSET_MID, TRIMMED, Setting, offset_pins
 from .extract import (RecordError, extract_weights, lifted_code, mean_residue, offset_code,
                       parse_records, weight_sequence)
 from .measure import (FULL_SCALE_CODES, MeasureError, array_groups, capacitance_weights, code_at,
@@ -96,9 +96,8 @@ class Runs:
         trim_args = ""
         if trim is not None:
             weights, offset = trim
-            trimmed = list(weights[:5]) + [weights[LOWER_W3]]
-            (self.folder / f"{name}_trim.txt").write_text(
-                " ".join(str(weight) for weight in trimmed) + f" {offset}\n")
+            pins = [weights[index] for index in TRIMMED] + list(offset_pins(offset))
+            (self.folder / f"{name}_trim.txt").write_text(" ".join(map(str, pins)) + "\n")
             trim_args = f' "+trim:{name}_trim.txt"'
 
         points = [f"0 {levels[0]}"]
@@ -241,8 +240,11 @@ print top_p_min_mv"""
 
 
 def write_table(folder, table, offset):
-    lines = ([f"W{bit} {table[bit - 1]}" for bit in range(1, 6)]
-             + [f"W3_lower {table[LOWER_W3]}", f"offset {offset}"])
+    """The trim pins' values, and the offset code they hold."""
+    bits, extended = offset_pins(offset)
+    lines = ([f"trim_weight{index + 1} {table[index]}" for index in TRIMMED if index != LOWER_W3]
+             + [f"trim_weight3_lower {table[LOWER_W3]}", f"trim_offset {bits}",
+                f"trim_offset_extend {extended}", f"offset_code {offset}"])
     (folder / "weight_table.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -331,13 +333,15 @@ def sine_codes(core, table, offset, samples, cycles):
 def model_figures(core):
     """The model trims itself in test mode, then converts a ramp and a sine."""
     table, offset, residue = model.trim(core, NOMINAL_WEIGHTS, ZERO_LIFT_UNITS)
-    print("model trim table: " + " ".join(f"W{bit}={table[bit - 1]}" for bit in range(1, 6))
+    print("model trim table: " + " ".join(f"W{index + 1}={table[index]}" for index in TRIMMED
+                                          if index != LOWER_W3)
           + f" W3_lower={table[LOWER_W3]} offset={offset} residue={residue:.3f} units")
 
     ramp = np.linspace(0.0, core.vref, RAMP_POINTS)
     codes = core.codes(ramp, table, offset)
     first, dnl = ramp_dnl(codes)
     worst = int(np.argmax(np.abs(dnl)))
+    figure("offset_code", offset)
     figure("dnl_abs_lsb", abs(dnl[worst]))
     figure("dnl_worst_code", first + worst)
     figure("missing_codes", missing_codes(codes))

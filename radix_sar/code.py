@@ -14,6 +14,13 @@ CODE_MAX = 1023
 TEST_CODE_MID = 512
 OFFSET_MID = 32
 
+# the offset code counts units of lift. codes 0 to 63 are the n plate's six
+# binary trim groups; above them the p plate's extension group lowers the p
+# plate by 16 units and the n groups take the rest
+OFFSET_BITS_MAX = 63
+OFFSET_EXTEND = 16
+OFFSET_CODE_MAX = OFFSET_BITS_MAX + OFFSET_EXTEND
+
 NOMINAL_UNITS = (280, 150, 80, 43, 23, 12, 7, 4, 2, 1)
 
 # the table holds W1..W10 and, last, the weight of step 3 once step 1 has
@@ -22,6 +29,11 @@ NOMINAL_UNITS = (280, 150, 80, 43, 23, 12, 7, 4, 2, 1)
 LOWER_W3 = STEPS
 TABLE_SIZE = STEPS + 1
 NOMINAL_WEIGHTS = tuple(EIGHTHS * units for units in NOMINAL_UNITS) + (EIGHTHS * NOMINAL_UNITS[2],)
+
+# the weights on the trim pins, W1..W6 and W3 lowered. W7..W10 follow the
+# fine sub-DAC, so they stay whole units and are fixed in the controller
+TRIMMED_STEPS = FINE_STEP
+TRIMMED = tuple(range(TRIMMED_STEPS)) + (LOWER_W3,)
 
 
 @dataclass(frozen=True)
@@ -59,6 +71,15 @@ def check_decisions(decisions):
     for decision in decisions:
         if decision not in (0, 1):
             raise ValueError(f"decision {decision!r} is not 0 or 1")
+
+
+def offset_pins(offset_code):
+    """trim_offset and trim_offset_extend for an offset code."""
+    if not 0 <= offset_code <= OFFSET_CODE_MAX or offset_code != int(offset_code):
+        raise ValueError(f"offset code {offset_code} outside 0..{OFFSET_CODE_MAX}")
+    if offset_code > OFFSET_BITS_MAX:
+        return int(offset_code) - OFFSET_EXTEND, 1
+    return int(offset_code), 0
 
 
 def mid_scale(weights):

@@ -10,14 +10,13 @@ import re
 from dataclasses import dataclass
 from statistics import fmean
 
-from .code import (DECISIONS, EIGHTHS, LOWER_W3, OFFSET_MID, Setting, check_weights,
-                   residue)
+from .code import (DECISIONS, EIGHTHS, LOWER_W3, OFFSET_CODE_MAX, OFFSET_MID, Setting,
+                   check_weights, residue)
 
 # (bit, lower) in the order of measurement, lowest bit first; step 3 is also
 # measured with both plates lowered, before W2 and W1, whose forced-low
 # cases use that weight
-CALIBRATED = ((5, 0), (4, 0), (3, 0), (3, 1), (2, 0), (1, 0))
-OFFSET_CODE_MAX = 63
+CALIBRATED = ((6, 0), (5, 0), (4, 0), (3, 0), (3, 1), (2, 0), (1, 0))
 
 RECORD = re.compile(r"^conversion\s+(\d+)\s+test\s+([01])\s+bit\s+(\d+)\s+force\s+([01])"
                     r"\s+dither\s+([0-7])\s+lower\s+([01])\s+raw\s+([01]{11})\s+code\s+(\d+)$")
@@ -98,7 +97,7 @@ def lifted_code(code, lift):
 def extract_weights(records, table, calibrated=CALIBRATED):
     """Weight table with W_k measured from the lowest calibrated bit up.
 
-    table supplies W6..W10 and the starting values; each measured weight is
+    table supplies W7..W10 and the starting values; each measured weight is
     rounded to eighths before it serves the bits above it, as the trim pins
     will hold it.
     """

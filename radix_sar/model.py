@@ -20,8 +20,8 @@ import numpy as np
 
 from .arrays import (DOWN_N_STEPS, FIXED_N_UNITS, FIXED_P_UNITS, N_GROUPS, P_GROUPS,
                      SHIFT_UNITS, TRIM_UNITS, side_units)
-from .code import (DECISIONS, EIGHTHS, FINE_STEP, NOMINAL_UNITS, OFFSET_MID, STEPS, Setting,
-                   mid_scale, output_code, step_weight)
+from .code import (DECISIONS, EIGHTHS, FINE_STEP, NOMINAL_UNITS, OFFSET_EXTEND, OFFSET_MID, STEPS,
+                   Setting, mid_scale, offset_pins, output_code, step_weight)
 from .extract import (Record, extract_weights, lifted_code, mean_residue, offset_code,
                       weight_sequence)
 
@@ -44,6 +44,8 @@ class Core:
     up: tuple = NOMINAL_UNITS
     shift: float = SHIFT_UNITS
     trim: tuple = TRIM_UNITS
+    # the p plate's offset extension, lowered with the shift
+    extend: float = OFFSET_EXTEND
     fine: float = 1.0 / EIGHTHS
     ct_units: float = NOMINAL_CT_UNITS
     vref: float = 1.2
@@ -75,8 +77,10 @@ class Core:
         return volts * self.ct_units / self.vref
 
     def lifted_shift(self, offset_code):
-        return self.shift + sum(weight for bit, weight in enumerate(self.trim)
-                                if offset_code >> bit & 1)
+        """What the shift moves at this offset code: the p plate down, the n plate up."""
+        bits, extended = offset_pins(offset_code)
+        lift = self.shift + sum(weight for bit, weight in enumerate(self.trim) if bits >> bit & 1)
+        return self.extend * extended, lift
 
     def threshold_mv(self, common_mode):
         if not self.thresholds:
@@ -126,7 +130,9 @@ class Core:
         else:
             p = self.units(vin) + self.bend_units(vin)
         p = p + self.noise(self.sampled_noise_mv, count) / self.unit_mv
-        n = np.full(count, float(self.lifted_shift(offset_code)))
+        extension, lift = self.lifted_shift(offset_code)
+        p = p - extension
+        n = np.full(count, float(lift))
         if test and test.lower:
             n -= self.up[0]
 
@@ -172,10 +178,12 @@ class Core:
         return replace(self, down=tuple(down), up=tuple(up))
 
 
-# the model's trim: the transistors' dither codes, each repeated so that the
-# comparator's noise averages out as it would over a longer test
+# the model's trim is the production test: the transistors' dither codes, each
+# repeated 32 times so that the comparator's noise averages out in the weights
+# (1792 test conversions, about 1.8 ms at 1 MS/s). with 8 repeats the noise
+# left in W1..W6 set the spread of the DNL over mismatch samples
 TRIM_DITHERS = (0, 2, 4, 6)
-TRIM_REPEATS = 8
+TRIM_REPEATS = 32
 OFFSET_REPEATS = 16
 
 
@@ -188,7 +196,7 @@ def test_records(core, settings, table, offset):
 
 
 def trim(core, table, lift, present=OFFSET_MID):
-    """Offset code, then W1..W5, from the model's own test-mode conversions.
+    """Offset code, then W1..W6, from the model's own test-mode conversions.
 
     As on the transistors, the weights are measured at the centred offset
     code, and the code that is returned is lifted.
@@ -269,6 +277,7 @@ def core_from_blocks(blocks, seed=None, noise_seed=1):
     shift = group(groups, "cdac_n", "ns") * to_p / unit
     trim_groups = tuple(group(groups, "cdac_n", f"nt{bit}") * to_p / unit
                         for bit in range(len(TRIM_UNITS)))
+    extend = group(groups, "cdac_p", "pt6") / unit
 
     # the settle bench's unit is step 1's move over its nominal count
     settle_unit = down[0] / unit / NOMINAL_UNITS[0]
@@ -286,6 +295,7 @@ def core_from_blocks(blocks, seed=None, noise_seed=1):
         up=tuple(farads / unit for farads in up),
         shift=shift,
         trim=trim_groups,
+        extend=extend,
         fine=blocks.fine_half_units / 4 * settle_unit,
         ct_units=ct_units,
         vref=blocks.vref,

@@ -1,11 +1,10 @@
 `timescale 1ns / 1ps
 
-// W6 to W10 are the untrimmed weights in 1/8 unit. They are the extracted
-// arrays' weights rounded to eighths: 95.82, 56.14, 32.14, 16.06 and 8.03
-// (w6_eighths to w10_eighths of the arrays bench, signoff run
-// signoff/cdac.toml, extracted layout, fixed groups 72 and 6 units).
+// W7 to W10 are the untrimmed weights in 1/8 unit. They follow the fine
+// sub-DAC, so they must stay whole units; the extracted arrays give 56.14,
+// 32.14, 16.06 and 8.03 (w7_eighths to w10_eighths of the arrays bench,
+// signoff run signoff/cdac.toml, extracted layout).
 module sar_ctrl #(
-    parameter logic [11:0] W6 = 12'd96,
     parameter logic [11:0] W7 = 12'd56,
     parameter logic [11:0] W8 = 12'd32,
     parameter logic [11:0] W9 = 12'd16,
@@ -24,15 +23,17 @@ module sar_ctrl #(
     input  logic [11:0] trim_weight3,
     input  logic [11:0] trim_weight4,
     input  logic [11:0] trim_weight5,
+    input  logic [11:0] trim_weight6,
     input  logic [11:0] trim_weight3_lower,
     input  logic [5:0]  trim_offset,
+    input  logic        trim_offset_extend,
     output logic        sample_p,
     output logic        sample_t,
     output logic        sample_n,
     output logic [10:1] dp,
     output logic [10:1] up,
     output logic        shift,
-    output logic [5:0]  trim,
+    output logic [6:0]  trim,
     output logic [2:0]  fine,
     output logic        cmp_en,
     output logic [9:0]  code,
@@ -86,8 +87,8 @@ module sar_ctrl #(
     logic        forced_high;
     logic [2:0]  dither;
     logic        lowered_start;
-    logic [11:0] weight1, weight2, weight3, weight4, weight5, weight3_lower;
-    logic [5:0]  offset;
+    logic [11:0] weight1, weight2, weight3, weight4, weight5, weight6, weight3_lower;
+    logic [6:0]  offset;
 
     sky130_fd_sc_hd__dlclkp_1 settings_gate (
         .CLK(clk),
@@ -107,8 +108,9 @@ module sar_ctrl #(
             weight3 <= 12'd0;
             weight4 <= 12'd0;
             weight5 <= 12'd0;
+            weight6 <= 12'd0;
             weight3_lower <= 12'd0;
-            offset <= 6'd0;
+            offset <= 7'd0;
         end else begin
             test_mode <= test_en;
             forced_bit <= test_bit;
@@ -120,8 +122,9 @@ module sar_ctrl #(
             weight3 <= trim_weight3;
             weight4 <= trim_weight4;
             weight5 <= trim_weight5;
+            weight6 <= trim_weight6;
             weight3_lower <= trim_weight3_lower;
-            offset <= trim_offset;
+            offset <= {trim_offset_extend, trim_offset};
         end
 
     // step of the current cycle
@@ -219,7 +222,7 @@ module sar_ctrl #(
             4'd7: weight = n_lowered ? weight3_lower : weight3;
             4'd8: weight = weight4;
             4'd9: weight = weight5;
-            4'd10: weight = W6;
+            4'd10: weight = weight6;
             4'd11: weight = W7;
             4'd12: weight = W8;
             4'd13: weight = W9;
@@ -301,12 +304,14 @@ module sar_ctrl #(
     always_ff @(negedge control_clk or negedge reset_n)
         if (!reset_n) begin
             shift <= 1'b0;
-            trim <= 6'd0;
+            trim <= 7'd0;
             cmp_en <= 1'b0;
         end else if (cycle == 4'd0) begin
             shift <= 1'b0;
-            trim <= 6'd0;
+            trim <= 7'd0;
         end else if (cycle == 4'd4) begin
+            // trim[6] lowers the p plate by 16 units, which lifts the top of
+            // the offset range above the n plate's six binary groups
             shift <= 1'b1;
             trim <= offset;
             cmp_en <= 1'b1;

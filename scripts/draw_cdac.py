@@ -410,6 +410,10 @@ def cdac_p(library):
     matched, others = matched_and_others(groups, ("pdp1", "pdp2", "pup2", "pdp3", "pdp4", "pup4"))
     # the odd groups pdp4 and pup4 take the centre and the cell beside it
     matched.sort(key=lambda item: (item[1] % 2 == 0, item[0] != "pdp4"))
+    # pt6 fills the last rows, after the fixed units. in table order it shares
+    # a row with up8 to up10, and ten tracks there stretch the row pitch of
+    # the whole array
+    others.sort(key=lambda item: item[0] == "pt6")
     grid = place(*grid_size(sum(units for _, units in groups)), matched, others)
 
     fine = [f"p{group}" for group, units in FINE_GROUPS for _ in range(units)] + [BRIDGE] * BRIDGE_UNITS

@@ -1,7 +1,7 @@
 .subckt dac_driver_p dp1_b dp2_b dp3_b dp4_b dp5_b dp6_b dp7_b dp8_b dp9_b dp10_b
-+ up2_b up4_b up5_b up6_b up7_b up8_b up9_b up10_b q1_b q2_b q4_b fine_rst
++ up2_b up4_b up5_b up6_b up7_b up8_b up9_b up10_b t6_b q1_b q2_b q4_b fine_rst
 + pdp1 pdp2 pdp3 pdp4 pdp5 pdp6 pdp7 pdp8 pdp9 pdp10
-+ pup2 pup4 pup5 pup6 pup7 pup8 pup9 pup10 pq1 pq2 pq4 fine
++ pup2 pup4 pup5 pup6 pup7 pup8 pup9 pup10 pt6 pq1 pq2 pq4 fine
 + vref vdd vss
 
 * every pull-up is an lvt pmos with its nwell on vref (vdd is not used), because
@@ -85,6 +85,10 @@ xnup9 pup9 up9_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * up10, 1 unit
 xpup10 pup10 up10_b vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnup10 pup10 up10_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* t6, 16 units
+xpt6 pt6 t6_b vref vref sky130_fd_pr__pfet_01v8_lvt w=5.12 l=0.35 nf=2 ad=0.7424 as=1.4848 pd=5.7 ps=11.4
+xnt6 pt6 t6_b vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.15 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
 
 * fine sub-dac, behind its one-unit bridge
 xpq1 pq1 q1_b vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -3,7 +3,7 @@
 + sample_p sample_t sample_n
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10
 + up1 up2 up3 up4 up5 up6 up7 up8 up9 up10
-+ shift trim0 trim1 trim2 trim3 trim4 trim5 fine0 fine1 fine2 cmp_en
++ shift trim0 trim1 trim2 trim3 trim4 trim5 trim6 fine0 fine1 fine2 cmp_en
 + vdd vss
 
 * sampling switches. the test switch passes only gnd_sense, so it is an nmos
@@ -53,16 +53,18 @@ xup7 up7 vss vss vdd vdd up7_b sky130_fd_sc_hd__inv_2
 xup8 up8 vss vss vdd vdd up8_b sky130_fd_sc_hd__inv_2
 xup9 up9 vss vss vdd vdd up9_b sky130_fd_sc_hd__inv_2
 xup10 up10 vss vss vdd vdd up10_b sky130_fd_sc_hd__inv_2
+* trim6 lowers pt6 at the shift, so its driver takes the level as it is
+xtrim6 trim6 vss vss vdd vdd t6_b sky130_fd_sc_hd__buf_2
 xfine0 fine0 vss vss vdd vdd q1_b sky130_fd_sc_hd__inv_2
 xfine1 fine1 vss vss vdd vdd q2_b sky130_fd_sc_hd__inv_2
 xfine2 fine2 vss vss vdd vdd q4_b sky130_fd_sc_hd__inv_2
 xdrvp dp1_b dp2_b dp3_b dp4_b dp5_b dp6_b dp7_b dp8_b dp9_b dp10_b
-+ up2_b up4_b up5_b up6_b up7_b up8_b up9_b up10_b q1_b q2_b q4_b sn_on
++ up2_b up4_b up5_b up6_b up7_b up8_b up9_b up10_b t6_b q1_b q2_b q4_b sn_on
 + pdp1 pdp2 pdp3 pdp4 pdp5 pdp6 pdp7 pdp8 pdp9 pdp10
-+ pup2 pup4 pup5 pup6 pup7 pup8 pup9 pup10 pq1 pq2 pq4 fine
++ pup2 pup4 pup5 pup6 pup7 pup8 pup9 pup10 pt6 pq1 pq2 pq4 fine
 + vref vdd vss dac_driver_p
 xcdacp top_p pdp1 pdp2 pdp3 pdp4 pdp5 pdp6 pdp7 pdp8 pdp9 pdp10
-+ pup2 pup4 pup5 pup6 pup7 pup8 pup9 pup10 fine pq1 pq2 pq4 vss cdac_p
++ pup2 pup4 pup5 pup6 pup7 pup8 pup9 pup10 pt6 fine pq1 pq2 pq4 vss cdac_p
 
 * n array and drivers
 * a step up lowers dn1 and dn3, so their drivers take the step's level as it is

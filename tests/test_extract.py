@@ -3,9 +3,10 @@ from collections import Counter
 import numpy as np
 import pytest
 
-from radix_sar.code import LOWER_W3, NOMINAL_UNITS, NOMINAL_WEIGHTS, Setting, output_code
+from radix_sar.code import (LOWER_W3, NOMINAL_UNITS, NOMINAL_WEIGHTS, OFFSET_BITS_MAX,
+                            OFFSET_CODE_MAX, Setting, offset_pins, output_code)
 from radix_sar.extract import (Record, RecordError, extract_weights, format_record,
-                               offset_code, parse_records, weight_sequence)
+                               mean_residue, offset_code, parse_records, weight_sequence)
 from radix_sar.arrays import BALANCED_TRIM
 from radix_sar.model import Core
 
@@ -29,7 +30,7 @@ def unequal_core(scale):
 
 
 def true_weights(core):
-    return [(down + up) / 2 for down, up in zip(core.down[:5], core.up[:5])]
+    return [(down + up) / 2 for down, up in zip(core.down[:6], core.up[:6])]
 
 
 def trimmed(core):
@@ -40,15 +41,15 @@ def trimmed(core):
 
 
 def test_known_answer_array():
-    core = Core(down=(281.0, 149.5, 80.25, 43.0, 22.75) + NOMINAL_UNITS[5:],
-                up=(281.0, 149.5, 80.25, 43.0, 22.75) + NOMINAL_UNITS[5:])
+    core = Core(down=(281.0, 149.5, 80.25, 43.0, 22.75, 12.125) + NOMINAL_UNITS[6:],
+                up=(281.0, 149.5, 80.25, 43.0, 22.75, 12.125) + NOMINAL_UNITS[6:])
     offset, records = trimmed(core)
     # this array's test-mode residue is half a unit at the balanced code, and
     # half a unit rounds to the even code
     assert offset in (BALANCED_TRIM - 1, BALANCED_TRIM)
     table = extract_weights(records, NOMINAL_WEIGHTS)
-    assert [weight / 8 for weight in table[:5]] == [281.0, 149.5, 80.25, 43.0, 22.75]
-    assert table[5:LOWER_W3] == NOMINAL_WEIGHTS[5:LOWER_W3]
+    assert [weight / 8 for weight in table[:6]] == [281.0, 149.5, 80.25, 43.0, 22.75, 12.125]
+    assert table[6:LOWER_W3] == NOMINAL_WEIGHTS[6:LOWER_W3]
     # a threshold flat in common mode leaves the lowered step 3 as it is
     assert table[LOWER_W3] == table[2]
 
@@ -97,12 +98,44 @@ def test_offset_sign():
 
 
 def test_offset_beyond_the_trim_range_fails():
-    # the balanced code leaves 63 - BALANCED_TRIM units above it, so 20 mV
-    # cannot be trimmed without the lift
-    records = parse_records(run_core(Core(offset_mv=20.0), [Setting()] * 2, 32))
+    # the balanced code leaves OFFSET_CODE_MAX - BALANCED_TRIM units above it,
+    # so 35 mV cannot be trimmed without the lift
+    records = parse_records(run_core(Core(offset_mv=35.0), [Setting()] * 2, 32))
     with pytest.raises(RecordError):
         offset_code(records, NOMINAL_WEIGHTS)
-    assert offset_code(records, NOMINAL_WEIGHTS, lift=8) == BALANCED_TRIM + round(20.0 / Core().unit_mv) - 8
+    assert offset_code(records, NOMINAL_WEIGHTS, lift=8) == BALANCED_TRIM + round(35.0 / Core().unit_mv) - 8
+    records = parse_records(run_core(Core(offset_mv=-70.0), [Setting()] * 2, 32))
+    with pytest.raises(RecordError):
+        offset_code(records, NOMINAL_WEIGHTS)
+
+
+# the comparator's offset sigma on the schematic (comparator_offset row)
+OFFSET_SIGMA_MV = 4.18
+
+
+@pytest.mark.parametrize("sigmas", [4.0, -4.0])
+def test_trim_covers_four_sigma_of_offset(sigmas):
+    core = Core(offset_mv=sigmas * OFFSET_SIGMA_MV)
+    records = parse_records(run_core(core, [Setting()] * 2, 32))
+    offset = offset_code(records, NOMINAL_WEIGHTS)
+    lifted = offset_code(records, NOMINAL_WEIGHTS, lift=4)
+    assert abs(offset - BALANCED_TRIM - sigmas * OFFSET_SIGMA_MV / core.unit_mv) <= 1
+    assert 0 <= lifted < offset <= OFFSET_CODE_MAX
+    # the trimmed residue is within the code's rounding and the dithers'
+    # quarter unit at either end, the top end through the p plate's extension
+    # group, which would leave 16 units if it were lost
+    residues = parse_records(run_core(core, [Setting(dither=dither) for dither in DITHERS], offset))
+    assert abs(mean_residue(residues, NOMINAL_WEIGHTS)) <= 0.75
+    assert offset_pins(offset)[1] == (offset > OFFSET_BITS_MAX)
+
+
+def test_extension_continues_the_binary_codes():
+    core = Core()
+    for code in range(OFFSET_BITS_MAX - 2, OFFSET_CODE_MAX + 1):
+        below, above = (sum(core.lifted_shift(value)) for value in (code - 1, code))
+        assert above - below == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        offset_pins(OFFSET_CODE_MAX + 1)
 
 
 def test_offset_lift_lowers_the_shift():

@@ -3,14 +3,13 @@
 // the outputs are split in two vectors because ivlng hangs on a port of more
 // than 32 bits, and together they hold the outputs in port order
 module sar_ctrl_cosim #(
-    parameter logic [11:0] W6 = 12'd96,
     parameter logic [11:0] W7 = 12'd56,
     parameter logic [11:0] W8 = 12'd32,
     parameter logic [11:0] W9 = 12'd16,
     parameter logic [11:0] W10 = 12'd8
 ) (
     input  wire [2:0]  in_vector,
-    output wire [29:0] out_upper,
+    output wire [30:0] out_upper,
     output wire [25:0] out_lower
 );
 
@@ -33,8 +32,10 @@ module sar_ctrl_cosim #(
     logic [11:0] trim_weight3 = 12'd640;
     logic [11:0] trim_weight4 = 12'd344;
     logic [11:0] trim_weight5 = 12'd184;
+    logic [11:0] trim_weight6 = 12'd96;
     logic [11:0] trim_weight3_lower = 12'd640;
     logic [5:0]  trim_offset = 6'd32;
+    logic        trim_offset_extend = 1'b0;
 
     logic [9:0] schedule [MAX_CONVERSIONS];
     int         schedule_length = 0;
@@ -70,7 +71,7 @@ module sar_ctrl_cosim #(
         int    file;
         int    found;
         int    lines = 0;
-        int    value [7];
+        int    value [9];
         string text;
         string extra;
 
@@ -79,13 +80,14 @@ module sar_ctrl_cosim #(
         while ($fgets(text, file) != 0) begin
             if (!data_line(text)) continue;
             lines++;
-            found = $sscanf(text, "%d %d %d %d %d %d %d %s",
-                            value[0], value[1], value[2], value[3], value[4], value[5], value[6], extra);
-            if (found != 7) reject($sformatf("%s needs seven numbers on a line, not %0d", path, found));
-            for (int index = 0; index < 6; index++)
+            found = $sscanf(text, "%d %d %d %d %d %d %d %d %d %s", value[0], value[1], value[2], value[3],
+                            value[4], value[5], value[6], value[7], value[8], extra);
+            if (found != 9) reject($sformatf("%s needs nine numbers on a line, not %0d", path, found));
+            for (int index = 0; index < 7; index++)
                 if (value[index] < 0 || value[index] > 4095)
                     reject($sformatf("%s: weight %0d outside 0..4095", path, value[index]));
-            if (value[6] < 0 || value[6] > 63) reject($sformatf("%s: offset %0d outside 0..63", path, value[6]));
+            if (value[7] < 0 || value[7] > 63) reject($sformatf("%s: offset %0d outside 0..63", path, value[7]));
+            if (value[8] < 0 || value[8] > 1) reject($sformatf("%s: offset extension %0d is not 0 or 1", path, value[8]));
         end
         $fclose(file);
         if (lines != 1) reject($sformatf("%s holds %0d lines of trim, not one", path, lines));
@@ -94,8 +96,10 @@ module sar_ctrl_cosim #(
         trim_weight3 = value[2];
         trim_weight4 = value[3];
         trim_weight5 = value[4];
-        trim_weight3_lower = value[5];
-        trim_offset = value[6];
+        trim_weight6 = value[5];
+        trim_weight3_lower = value[6];
+        trim_offset = value[7];
+        trim_offset_extend = value[8];
     endtask
 
     task automatic read_schedule(input string path);
@@ -127,17 +131,17 @@ module sar_ctrl_cosim #(
     wire        sample_p, sample_t, sample_n;
     wire [10:1] dp, up;
     wire        shift;
-    wire [5:0]  trim;
+    wire [6:0]  trim;
     wire [2:0]  fine;
     wire        cmp_en;
     wire [9:0]  code;
     wire [10:0] raw;
     wire        eoc;
 
-    sar_ctrl #(.W6(W6), .W7(W7), .W8(W8), .W9(W9), .W10(W10)) controller (
+    sar_ctrl #(.W7(W7), .W8(W8), .W9(W9), .W10(W10)) controller (
         .clk, .rst_n, .decision, .test_en, .test_bit, .test_force, .test_dither, .test_lower,
-        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5,
-        .trim_weight3_lower, .trim_offset,
+        .trim_weight1, .trim_weight2, .trim_weight3, .trim_weight4, .trim_weight5, .trim_weight6,
+        .trim_weight3_lower, .trim_offset, .trim_offset_extend,
         .sample_p, .sample_t, .sample_n, .dp, .up, .shift, .trim, .fine, .cmp_en, .code, .raw, .eoc
     );
 
