@@ -8,6 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .bench import ZERO_LIFT_UNITS
 from .code import OFFSET_CODE_MAX
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -199,6 +200,8 @@ class Summary:
     most_missing: int = None
     offset_low: int = None
     offset_high: int = None
+    offset_mean: float = None
+    offset_sigma: float = None
 
 
 def worst(samples, key, largest):
@@ -226,6 +229,7 @@ def summarize(samples, limits):
     offsets = [sample.offset for sample in measured]
     dnl_sigma, dnl_high = spread(dnl, 3)
     _, sndr_low = spread(sndr, -3)
+    offset_sigma, _ = spread(offsets, 0)
     return Summary(
         samples=len(samples), measured=len(measured), failing=failing,
         dnl_mean=statistics.fmean(dnl), dnl_sigma=dnl_sigma, dnl_high=dnl_high,
@@ -234,7 +238,8 @@ def summarize(samples, limits):
         sndr_worst=worst(measured, lambda sample: sample.sndr_db, largest=False),
         with_missing=sum(1 for sample in measured if sample.missing > 0),
         most_missing=max(sample.missing for sample in measured),
-        offset_low=min(offsets), offset_high=max(offsets))
+        offset_low=min(offsets), offset_high=max(offsets),
+        offset_mean=statistics.fmean(offsets), offset_sigma=offset_sigma)
 
 
 def failing_rows(corners, limits):
@@ -267,12 +272,32 @@ def table_row(corner, summary, offset_max):
     return "| " + " | ".join(map(str, cells)) + " |"
 
 
+def room(distance, sigma):
+    return "n/a" if distance is None or not sigma else f"{distance / sigma:.1f}"
+
+
+def offset_row(corner, summary, offset_max, lift):
+    """The offset codes' spread, and the range left about their mean in their own sigma.
+
+    The weights are measured at the code before the lift, so the top of the
+    range is judged there and the bottom at the lifted code.
+    """
+    if not summary.measured:
+        return f"| {corner} |" + " n/a |" * 5
+    mean = summary.offset_mean
+    return (f"| {corner} | {fixed(mean, 1)} | {fixed(summary.offset_sigma, 2)} "
+            f"| {room(mean, summary.offset_sigma)} "
+            f"| {room(offset_max - mean - lift, summary.offset_sigma)} "
+            f"| {summary.offset_low} to {summary.offset_high + lift} |")
+
+
 def names(words):
     words = list(words)
     return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
-def record(corners, limits, seed, samples, commit, dirty, label=None, offset_max=OFFSET_CODE_MAX):
+def record(corners, limits, seed, samples, commit, dirty, label=None, offset_max=OFFSET_CODE_MAX,
+           lift=ZERO_LIFT_UNITS):
     """The text of doc/yield.md from the samples of each corner."""
     first = expected_numbers(seed, samples)[0]
     label = label or f"`make yield YIELD_SAMPLES={samples} YIELD_SEED={seed}`"
@@ -293,10 +318,19 @@ def record(corners, limits, seed, samples, commit, dirty, label=None, offset_max
     ]
     lines += [table_row(corner, summarize(found, limits), offset_max)
               for corner, found in corners.items()]
+    summaries = {corner: summarize(found, limits) for corner, found in corners.items()}
     lines += ["", "Statistics are taken over the measured samples, and sigma is the sample "
               "standard deviation. A worst figure names its sample in parentheses. The offset "
               f"codes are the lifted trim codes, whose range is 0 to {offset_max}.",
-              "", "## Failing samples", "",
+              "", "## Offset trim", "",
+              f"The weights are measured at the offset code before the lift of {lift} units, "
+              "so the top of the range is reached there, and the bottom at the lifted code. "
+              "The room is the distance from the mean to each end of the range, in the "
+              "offset codes' own sigma.", "",
+              "| corner | mean lifted code | sigma (codes) | room below (sigma) | room above (sigma) "
+              "| codes used, lifted to unlifted |", "|---|---|---|---|---|---|"]
+    lines += [offset_row(corner, summary, offset_max, lift) for corner, summary in summaries.items()]
+    lines += ["", "## Failing samples", "",
               f"A sample fails with a DNL over {limits.dnl_lsb:g} LSB, an SNDR under "
               f"{limits.sndr_db:g} dB, a missing code, or a trim or model run that failed.", ""]
     rows = failing_rows(corners, limits)

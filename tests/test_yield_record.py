@@ -72,6 +72,11 @@ def test_statistics_known_answer(tmp_path):
     text = record({"tt": samples}, LIMITS, SEED, 3, "abc1234", dirty=False, offset_max=79)
     assert ("| tt | 3 | 0 | 3 | 0.300 | 0.100 | 0.600 | 0.400 (42420003) | 58.00 | 55.00 "
             "| 57.00 (42420001) | 0 | 0 | 30 to 44 | 30 | 35 |") in text
+    # offset codes 30, 44 and 41: mean 38.33, sample sigma 7.37; the top of
+    # the range is judged 4 codes higher, where the weights are measured
+    assert summary.offset_mean == pytest.approx(115 / 3)
+    assert summary.offset_sigma == pytest.approx((163 / 3) ** 0.5)
+    assert "| tt | 38.3 | 7.37 | 5.2 | 5.0 | 30 to 48 |" in text
 
 
 @pytest.mark.parametrize("order", ["worst first", "worst last"])

@@ -22,7 +22,7 @@ kit's standard cells at transistor level.
                                                                              │ DAC controls, sample
  top_p, top_n ──► plate_isolation ──► strongarm ──► sr_latch ──► decision ──► sar_ctrl ──► code[9:0], eoc, raw[10:0]
  clk ──► clock_buffer ──► clk, gated comparator clock                          ▲
- vref ──► ref_decap ──► supply of both driver sets                             └── trim_weight1..5, trim_weight3_lower, trim_offset, test_*
+ vref ──► ref_decap ──► supply of both driver sets                             └── trim_weight1..6, trim_weight3_lower, trim_offset, trim_offset_extend, test_*
 ```
 
 plate_isolation holds the comparator's gates at gnd_sense while the plates
@@ -115,7 +115,11 @@ specification's ranges (outside CI) and writes `doc/crossings.md`.
 `make flow` takes the controller through the kit's stock OpenROAD flow.
 `make linearity`, `make spectrum` and `make plots` rebuild the model from the
 block runs of the last sign-off run (`RUN=build/signoff/adc`) and write the
-long records and the datasheet's plots. `make threshold-curves
+long records and the datasheet's plots. `make yield` runs the model bench
+over 100 fixed-seed mismatch samples a corner, with a seed that CI does not
+use, and writes `doc/yield.md` (about 30 minutes on eight cores, outside
+CI); `python3 scripts/dnl_budget.py FOLDER CORNER` splits the model's DNL at
+one corner into its systematic terms and its mismatch. `make threshold-curves
 CURVE_RUNS="..." LABEL="..."` rewrites `radix_sar/threshold_curves.py`, the
 floating plates' threshold curves that the model takes, from threshold bench
 runs at tt, ss_cold and ff_hot. `make images` redraws the arrays'
@@ -139,9 +143,9 @@ off. SIGNOFF OPEN means that everything that failed stands in
 | spice/ | one analog block a file (the sampling switches share `knee_compensation`); `cdac_p` and `cdac_n` are typed out by `scripts/gen_cdac.py` |
 | rtl/ | the controller `sar_ctrl.sv` |
 | benches/ | ngspice decks, one a bench, and the d_cosim wrapper |
-| radix_sar/ | code arithmetic, weight extraction and trim, the behavioural model, its block runs and its saved threshold curves (generated), measurements, bench drivers, the flow's report reader |
+| radix_sar/ | code arithmetic, weight extraction and trim, the behavioural model, its block runs and its saved threshold curves (generated), measurements, bench drivers, the flow's report reader, the yield statistics |
 | flow/ | the controller's OpenROAD flow script, its config.mk and SDC, the activity testbench and the final timing and power script |
-| scripts/ | the arrays' netlist writer, drawing script (GDS to `build/layout/`, never committed) and pictures, the crossings table, the model's threshold curves, the model's long records and the datasheet's plots |
+| scripts/ | the arrays' netlist writer, drawing script (GDS to `build/layout/`, never committed) and pictures, the crossings table, the model's threshold curves, the model's long records and the datasheet's plots, the yield record, the model's DNL budget |
 | tests/ | pytest cases, test inputs in cases/, planted faults in faults/ |
 | signoff/ | the configurations (`adc.toml`, `cdac.toml`), the locked limits and the pending list |
 | crossings/ | the crossing corners, kept outside signoff/ so that CI does not run them |

@@ -23,9 +23,10 @@ offset against common mode are calibrated away.
 | code | out | 10 | result of the last conversion, held from cycle 0 to the next |
 | eoc | out | 1 | high for cycles 0 to 2 after each conversion |
 | raw | out | 11 | the eleven decisions of the last conversion, the first in bit 0 |
-| trim_weight1 to trim_weight5 | in | 12 each | W1 to W5 in 1/8 unit |
+| trim_weight1 to trim_weight6 | in | 12 each | W1 to W6 in 1/8 unit |
 | trim_weight3_lower | in | 12 | W3 once step 1 has lowered the N plate, in 1/8 unit |
-| trim_offset | in | 6 | offset code, 32 nominal, 1 unit a code |
+| trim_offset | in | 6 | offset code 0 to 63, 1 unit a code on the N plate, 32 untrimmed |
+| trim_offset_extend | in | 1 | adds 16 units to the offset code through the P plate's extension group (offset codes 64 to 79) |
 | test_en | in | 1 | test mode: both plates sample gnd_sense |
 | test_bit | in | 4 | the step forced in test mode (0: none) |
 | test_force | in | 1 | the forced step's direction (1: down) |
@@ -50,21 +51,30 @@ Each DAC step has 31 ns to settle and the comparator 31 ns to decide.
 `make trim CORNER=tt` runs the procedure on the transistors and writes
 `build/trim/weight_table_tt.txt`:
 
-1. Offset: conversions in test mode with no forced step give the residue;
-   trim_offset becomes 32 plus the residue in units.
-2. Weights, from bit 5 up to bit 1, each forced high and then low at the
+1. Offset: conversions in test mode with no forced step give the residue.
+   The offset code becomes 32 plus the residue in units.
+2. Weights, from bit 6 up to bit 1, each forced high and then low at the
    dither codes 0, 2, 4 and 6, with the lower bits resolving the residue.
    W_k is half the difference of the two mean residues. Bit 3 is measured a
    second time with the lowered start, which gives trim_weight3_lower.
 3. The offset code is lowered by 4 units once the weights are measured, so
    that 0 V reads a few codes above 0 at every corner.
 
-W6 to W10 are parameters of the controller, set from the extracted arrays
-(96, 56, 32, 16 and 8 eighths).
+The offset code runs from 0 to 79. Codes up to 63 go to trim_offset with
+trim_offset_extend low. A code from 64 to 79 sets trim_offset_extend and
+puts the code less 16 on trim_offset. The weight table file lists every pin
+and the offset code.
 
-A tester averages more conversions than the transistor runs can afford;
-the model's own trim repeats each case eight times, so that the comparator's
-noise dithers the mean.
+W7 to W10 follow the fine sub-DAC, so they must be whole units. They are
+parameters of the controller, set from the extracted arrays (56, 32, 16
+and 8 eighths). W6 comes before the fine sub-DAC takes the fraction of the
+running sum, so it is trimmed with the others.
+
+A tester averages more conversions than the transistor runs can afford.
+The model's own trim, which stands for the production test, repeats each
+forced case 32 times at each dither code (1792 conversions for the weights,
+about 1.8 ms at 1 MS/s), so that the comparator's noise averages out of the
+weights. The transistor runs take each case once.
 
 ## Performance
 
