@@ -343,13 +343,17 @@ def record(corners, limits, seed, samples, commit, dirty, label=None, offset_max
     return "\n".join(lines) + "\n"
 
 
-def tree_state(root):
-    """Short commit of the checkout and whether it holds uncommitted changes."""
+def tree_state(root, record=None):
+    """Short commit of the checkout and whether it holds uncommitted changes.
+
+    The record itself, which an earlier run may have left, does not count.
+    """
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, check=True,
                                 capture_output=True, text=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, check=True,
-                                capture_output=True, text=True).stdout
+        exclude = [f":(exclude){Path(record).resolve().relative_to(Path(root).resolve())}"] if record else []
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", *exclude], cwd=root,
+                                check=True, capture_output=True, text=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise YieldError(f"git cannot name the commit of {root}: {error}") from None
     return commit, bool(status.strip())

@@ -27,7 +27,7 @@ def main(argv):
         limits = read_limits(LIMITS)
         corners = {corner: read_corner(arguments.runs, corner, arguments.seed, arguments.samples)
                    for corner in arguments.corners}
-        commit, dirty = tree_state(ROOT)
+        commit, dirty = tree_state(ROOT, arguments.out)
         text = record(corners, limits, arguments.seed, arguments.samples, commit, dirty,
                       arguments.label)
     except YieldError as error:
