@@ -351,7 +351,9 @@ def tree_state(root, record=None):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, check=True,
                                 capture_output=True, text=True).stdout.strip()
-        exclude = [f":(exclude){Path(record).resolve().relative_to(Path(root).resolve())}"] if record else []
+        exclude = []
+        if record and Path(record).resolve().is_relative_to(Path(root).resolve()):
+            exclude = [f":(exclude){Path(record).resolve().relative_to(Path(root).resolve())}"]
         status = subprocess.run(["git", "status", "--porcelain", "--", ".", *exclude], cwd=root,
                                 check=True, capture_output=True, text=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
