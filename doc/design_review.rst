@@ -405,3 +405,64 @@ and the model's agreement with the transistors.
      - model_agreement 0.5, 0.75 and 0.5 LSB at tt, ss_cold and ff_hot
        (dc bench, clean-clone CI run at 0fe7e9e); ``tests/test_model.py``
        (the ratio in both orders).
+
+Review of the signed-off converter
+----------------------------------
+
+The converter that met every row of the specification was run from a clean
+clone and outside its own benches: at six DC levels that no bench uses, and
+on the model over 40 fixed-seed mismatch samples a corner with a seed that
+CI does not use. This table holds the cases that this work mends; the
+others of that review follow with the benches that show them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - P1
+     - DNL met on CI's eight samples a corner and missed on others: 3 of 40
+       samples at tt (worst 0.72 LSB), 2 of 39 at ss_cold and 4 of 40 at
+       ff_hot exceeded 0.5 LSB, with mean + 3 sigma of 0.65, 0.62 and
+       0.66 LSB, and SNDR fell to 56.34 dB on one sample. The groups of
+       steps 6 to 10 (1 to 12 units of 1 x 1 um MIM, fixed weights in the
+       controller) set the spread, and without mismatch the extracted
+       weights, the floating plates' memory and the fine half step added
+       0.335 LSB at ff_hot.
+     - high
+     - W6 is trimmed: step 6 comes before the fine sub-DAC takes the
+       fraction of the running sum, so it can be a table entry
+       (trim_weight6, test mode at bit 6). The production trim repeats each
+       forced case 32 times instead of 8, so the comparator's noise leaves
+       the weights. With W6 trimmed, the mismatch of steps 7 to 10 no longer
+       sets the spread (design notes, DNL over mismatch). The memory and
+       the fine half step were not mended.
+     - ``make yield`` (doc/yield.md, 100 samples a corner, seed 4242, model
+       at 8ec0eba): DNL mean + 3 sigma 0.347, 0.398 and 0.445 LSB, SNDR
+       mean - 3 sigma 57.77, 57.82 and 57.23 dB, no missing code. Listed
+       there as failing: one sample at ss_cold at 0.619 LSB and one
+       sample under 57 dB at tt and ff_hot (56.71 and 56.77 dB), each a
+       comparator whose offset moves by 1.5 mV or more with common mode.
+       The dnl, missing_codes and sndr rows in CI; ``tests/test_extract.py``
+       (W6 in the known-answer array, unequal weights in both orders).
+   * - P7
+     - The offset codes sat at 55, 56 and 53 of 0 to 63 before the lift,
+       about 2 to 2.8 sigma of the comparator's offset below the top, and
+       one sample of 40 at ss_cold could not be trimmed. The shift cannot
+       centre them without putting the untrimmed converter at ss_cold
+       outside the main row.
+     - high
+     - An extension group of 16 units on the P array, taken from its fixed
+       group, lowers the P plate at the shift when trim_offset_extend is
+       set, so offset codes run from 0 to 79 with the untrimmed converter
+       and both plates' totals as before. A sample whose trim fails counts
+       as a failing sample in the yield record.
+     - ``tests/test_extract.py`` (the trim at +4 and -4 sigma of offset,
+       the top end through the extension; codes past 79 fail);
+       doc/yield.md (codes used 42 to 64 before the lift; the range leaves
+       7.1 to 7.7 sigma of the codes' own spread above their mean and 13.7
+       to 16.3 below); the logic bench's vectors (codes 64 to 79).

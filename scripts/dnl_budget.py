@@ -97,6 +97,9 @@ def mismatch(blocks, seeds):
         "steps 1 to 5 without mismatch": lambda core: nominal_groups(quiet(core), nominal, range(1, FINE_STEP)),
         f"steps {FINE_STEP} to {STEPS} without mismatch":
             lambda core: nominal_groups(quiet(core), nominal, range(FINE_STEP, STEPS + 1)),
+        "noise and the memory removed": lambda core: no_memory(quiet(core)),
+        "noise, the memory and the threshold's curve removed":
+            lambda core: flat_threshold(no_memory(quiet(core))),
     }
     rows = []
     for name, change in cases.items():
