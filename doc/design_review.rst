@@ -440,7 +440,9 @@ others of that review follow with the benches that show them.
        forced case 32 times instead of 8, so the comparator's noise leaves
        the weights. With W6 trimmed, the mismatch of steps 7 to 10 no longer
        sets the spread (design notes, DNL over mismatch). The memory and
-       the fine half step were not mended.
+       the fine half step were not mended. On the transistors at the
+       benches' default tolerance the trim reads W6 as 93 eighths at ff_hot
+       against 95 at reltol 1e-5, which case P3 covers.
      - ``make yield`` (doc/yield.md, 100 samples a corner, seed 4242, model
        at 8ec0eba): DNL mean + 3 sigma 0.347, 0.398 and 0.445 LSB, SNDR
        mean - 3 sigma 57.77, 57.82 and 57.23 dB, no missing code. Listed

@@ -78,34 +78,38 @@ weights. The transistor runs take each case once.
 
 ## Performance
 
-Figures of the sign-off run of the clean-clone CI run at commit 0fe7e9e.
+Figures of the sign-off run of the clean-clone CI run at commit ed2ee38,
+and of `make yield` (100 mismatch samples a corner, model, doc/yield.md).
 "Extracted arrays" means the transistors on the schematic with both drawn
 capacitor arrays extracted; "model" means the behavioural model with its
 parameters from block runs at the same corner and mismatch sample.
 
 | parameter | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| DNL after trim, worst of 8 mismatch samples | within 0.5 LSB | 0.35 LSB | 0.33 LSB | 0.48 LSB | model |
+| DNL after trim, worst of 8 mismatch samples | within 0.5 LSB | 0.27 LSB | 0.29 LSB | 0.38 LSB | model |
+| DNL after trim, mean + 3 sigma of 100 samples | within 0.5 LSB | 0.35 LSB | 0.40 LSB | 0.45 LSB | model |
 | missing codes after trim | none | 0 | 0 | 0 | model |
-| SNDR, -1 dBFS, 10.01 kHz, 4096 samples | at least 57 dB | 58.99 dB | 59.58 dB | 58.43 dB | model |
-| SFDR, same record | 72 dB (stretch) | 72.8 dB | 71.6 dB | 74.7 dB | model |
-| trimmed codes at eight DC inputs against the end-point line | within 2 LSB | 0.48 LSB | 0.52 LSB | 0.54 LSB | extracted arrays |
-| test-mode weights W1 to W4 against the array | within 1 LSB | 0.10 LSB | 0.16 LSB | 0.28 LSB | extracted arrays |
-| model codes against the transistors' at the same eight inputs | within 1 LSB | 0.5 LSB | 0.75 LSB | 0.5 LSB | model and extracted arrays |
-| gain error after trim | reported | -3.83 % | -4.76 % | -1.61 % | extracted arrays |
-| offset before trim, code 32 | reported | 22.75 LSB | 24.25 LSB | 21.25 LSB | extracted arrays |
-| code at 0 V and at 1.2 V after trim | 1 to 1022 | 3, 988 | 3, 977 | 4, 1011 | extracted arrays |
-| comparator threshold on the floating plates, spread over 0.2 to 0.7 V and either previous decision | at most 0.35 mV | 0.067 mV | 0.061 mV | 0.175 mV | extracted arrays |
+| SNDR, -1 dBFS, 10.01 kHz, 4096 samples | at least 57 dB | 58.89 dB | 59.21 dB | 58.63 dB | model |
+| SNDR, mean - 3 sigma of 100 samples | at least 57 dB | 57.77 dB | 57.82 dB | 57.23 dB | model |
+| SFDR, same record | 72 dB (stretch) | 69.1 dB | 69.2 dB | 73.4 dB | model |
+| trimmed codes at eight DC inputs against the end-point line | within 2 LSB | 0.32 LSB | 0.38 LSB | 0.62 LSB | extracted arrays |
+| test-mode weights W1 to W4 against the array | within 1 LSB | 0.21 LSB | 0.21 LSB | 0.41 LSB | extracted arrays |
+| model codes against the transistors' at the same eight inputs | within 1 LSB | 0.25 LSB | 0.5 LSB | 0.25 LSB | model and extracted arrays |
+| gain error after trim | reported | -3.39 % | -5.13 % | -3.88 % | extracted arrays |
+| offset before trim, code 32 | reported | 22.75 LSB | 24.25 LSB | 21.75 LSB | extracted arrays |
+| offset codes, mean and sigma over 100 samples, lifted | 0 to 79 | 50.7, 3.15 | 51.6, 3.17 | 49.4, 3.60 | model |
+| code at 0 V and at 1.2 V after trim | 1 to 1022 | 3, 992 | 2, 973 | 4, 987 | extracted arrays |
+| comparator threshold on the floating plates, spread over 0.2 to 0.7 V and either previous decision | at most 0.35 mV | 0.068 mV | 0.061 mV | 0.175 mV | extracted arrays |
 | comparator offset sigma (30 samples) | at most 6 mV | 4.18 mV | | | schematic |
 | comparator noise, a .noise estimate | at most 0.25 mV rms | 0.168 mV | | 0.228 mV | schematic |
 | comparator resolve time, 0.6 mV, 0.15 to 0.7 V | at most 10 ns | | 8.0 ns | | schematic |
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
 capacitors) and ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors).
-Over the whole range a ramp of 1024 points a code gives DNL from -0.16 to
-+0.21 LSB and INL from -0.17 to +0.50 LSB at tt, and a 65536-sample sine
-59.02 dB of SNDR (model; `doc/linearity.md` and `doc/spectrum.md` hold every
-corner).
+Over the whole range a ramp of 1024 points a code gives DNL from -0.15 to
++0.19 LSB and INL from -0.12 to +0.53 LSB at tt, and a 65536-sample sine
+58.90 dB of SNDR (model, block runs of the CI run at ed2ee38;
+`doc/linearity.md` and `doc/spectrum.md` hold every corner).
 
 ![DNL and INL](dnl_inl.png)
 
@@ -121,10 +125,10 @@ At tt, 1 MS/s:
 |---|---|---|
 | analog supply (comparator, switches, drivers' gates, clock buffer) | 15.5 uW | power bench, extracted arrays |
 | reference (DAC charge) | 10.9 uW | power bench, extracted arrays |
-| controller registers | 33.3 uW | flow bench, routed layout, typical Liberty |
-| controller logic | 49.0 uW | flow bench |
-| controller clock tree | 26.5 uW | flow bench |
-| total | 135.3 uW, against 150 uW | |
+| controller registers | 34.2 uW | flow bench, routed layout, typical Liberty |
+| controller logic | 51.5 uW | flow bench |
+| controller clock tree | 28.0 uW | flow bench |
+| total | 140.2 uW, against 150 uW | |
 
 The controller's power is OpenROAD's report for the routed netlist with the
 switching activity of eight conversions from a simulation of that netlist.
@@ -135,8 +139,9 @@ The two capacitor arrays are drawn by `scripts/draw_cdac.py`: one 1 x 1 um
 cap_mim_m3_1 unit a site, a ring of dummies, the four largest steps
 common-centroid and the top plates shielded from the bottom-plate routes.
 They are DRC clean in KLayout and Magic and match their schematics in
-netgen. The P array holds 916 units on a 25 x 37 grid, the N array 928 on
-27 x 35. The rest of the converter is not drawn.
+netgen. The P array holds 916 units on a 25 x 37 grid, among them the
+offset extension's 16 units in the last three rows beside the fine sub-DAC,
+and the N array 928 on 27 x 35. The rest of the converter is not drawn.
 
 | cdac_p | cdac_n |
 |---|---|
@@ -148,8 +153,9 @@ Every row of the specification is met at tt, ss_cold and ff_hot. Not met:
 
 | row | figure | reason |
 |---|---|---|
-| sfdr (stretch, at least 72 dB) | 71.6 dB at ss_cold | not analysed |
-| dnl_fine (stretch, at most 0.3 LSB) | 0.48 LSB at ff_hot, worst of 8 samples | not analysed; the model at ff_hot without mismatch gives 0.31 LSB (a script on the block runs of the CI run at 35998d2) |
+| sfdr (stretch, at least 72 dB) | 69.1 and 69.2 dB at tt and ss_cold | not analysed; 72.8 and 71.6 dB before W6 was trimmed, and the figure moves by 1 to 2 dB with the noise's draw in the trim |
+| dnl_fine (stretch, at most 0.3 LSB) | 0.38 LSB at ff_hot, worst of 8 samples; 3, 4 and 33 of 100 samples over 0.3 LSB at tt, ss_cold and ff_hot | the trim's resolution (seven weights in eighths, four dither codes) at every corner, the floating plates' memory at ff_hot (design notes, Limits of dnl_fine) |
+| single samples of `make yield` (100 a corner) | 0.619 LSB at ss_cold (sample 42420081); 56.71 and 56.77 dB at tt and ff_hot (sample 42420098) | the comparator's offset dips by 1.6 mV at 0.3 V of common mode in the first; step 7's groups draw 3.6 sigma high in the second, and W7 is fixed (design notes, DNL over mismatch) |
 | switch_droop, switch_droop_p_plate at the crossing ff, 1.62 V, 125 C, low resistors and capacitors (project's rows, outside the CI corners) | 0.250 and 0.278 LSB against 0.25 | the input switch's LVT devices leak more at low supply; a longer or standard-Vt device would raise the on-resistance at ss_cold (design notes, Sampling switch) |
 
 The model takes the comparator's threshold from the offset bench with

@@ -600,6 +600,183 @@ model_agreement is 0.5, 0.75 and 0.5 LSB at tt, ss_cold and ff_hot
 the worst of eight samples is 0.35, 0.33 and 0.48 LSB (0.34, 0.36 and 0.35
 before), against the 0.5 of the dnl row.
 
+## DNL over mismatch
+
+**DNL met on eight samples and missed on others.** CI's eight fixed-seed
+samples a corner met the dnl row (0.35, 0.33 and 0.48 LSB at tt, ss_cold
+and ff_hot), but samples of other seeds did not, so the row had no margin
+over mismatch. The cause was found on the model, with the block runs of
+`signoff sim signoff/adc.toml model` at e8cfb79 and 60 MIM mismatch seeds a
+corner (1000 to 1059, the comparator at its nominal offset curve), before
+any change (`scripts/dnl_budget.py`):
+
+| largest DNL, LSB | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| no mismatch, noise removed | 0.172 | 0.110 | 0.343 |
+| MIM mismatch, noise removed, mean + 3 sigma | 0.540 | 0.553 | 0.617 |
+| MIM mismatch with noise and kT/C, mean + 3 sigma | 0.561 | 0.577 | 0.565 |
+| steps 1 to 5 without mismatch, mean + 3 sigma | 0.507 | 0.671 | 0.667 |
+| steps 6 to 10 without mismatch, mean + 3 sigma | 0.413 | 0.485 | 0.476 |
+
+The groups of steps 6 to 10 (12 to 1 units of 1 x 1 um MIM, 2.8 % a unit)
+set the spread, and the trimmed steps 1 to 5 do not. On the worst sample at
+ff_hot (seed 1014, 0.685 LSB) restoring Up6 alone to its nominal draw gave
+0.273 LSB, and all of steps 6 to 10 0.186 LSB. Of these groups only step 6
+carries a weight error that the trim could take: W7 to W10 follow the fine
+sub-DAC, which puts the later decisions on whole codes, so a fractional W7
+would re-quantise the code. Restoring only the mean of each step's Dp and Up
+groups (the weight that the code sums) gave a mean + 3 sigma of 0.473 LSB at
+ff_hot, against 0.476 for both groups whole, so the steps' weights and not
+the difference between their two groups set the spread. Without mismatch,
+the terms of the review's case P1 moved the figure at ff_hot from 0.343 LSB
+to 0.184 without the floating plates' memory, 0.251 with the fine half step
+at exactly half a unit (0.520 on these block runs) and 0.296 with steps 6 to
+10 at whole units, down and up alike, and to 0.120 with all of these and a
+threshold flat in common mode. Single noise-free figures move by some
+hundredths of an LSB with any change, because the trimmed weights round to
+eighths differently (at tt removing the memory raised the figure from 0.172
+to 0.218 LSB), so only the statistics over seeds are read as effects.
+
+What each change gave on the same block runs and seeds at ff_hot (scratch
+runs of the model, mean + 3 sigma of the largest DNL over the 60 seeds; the
+noise draws differ from the budget's above, so the first line reads 0.582
+against 0.565):
+
+| change | noise | DNL, LSB |
+|---|---|---|
+| as at e8cfb79 | with | 0.582 |
+| W6 trimmed | with | 0.539 |
+| W6 trimmed, all eight dither codes, 8 repeats | with | 0.477 |
+| W6 trimmed, four dither codes, 32 repeats | with | 0.444 |
+| W6 trimmed | removed | 0.505 |
+| W6 trimmed, steps 7 to 10 without mismatch | removed | 0.538 |
+| W6 trimmed, the memory removed | removed | 0.461 |
+
+With W6 trimmed, the mismatch of steps 7 to 10 no longer sets the spread
+(removing it left 0.538 against 0.505 LSB), and the rest is the trim's own
+error: the rounding of seven weights to eighths and the
+comparator noise left in the mean residues. The production trim (the
+model's trim) now repeats each forced case 32 times instead of 8. Over the
+same seeds at tt, ss_cold and ff_hot, W6 trimmed with 32 repeats gave 0.421,
+0.435 and 0.444 LSB, and SNDR mean - 3 sigma 57.99, 57.83 and 57.47 dB
+(57.41, 57.16 and 57.16 before).
+
+**W6 trimmed.** Step 6 comes before the fine sub-DAC takes the fraction of
+the running sum, so its weight can be a table entry without breaking the
+whole codes that follow. Test mode forces bit 6 as it forces the others;
+steps 7 to 10 and the last decision resolve 15 units, which covers the
+forced 12 units, the residue and the dither. The controller takes
+trim_weight6 in place of its parameter, and the trim measures bit 6 first,
+on the transistors and in the model alike. The routed controller draws
+113.8 uW instead of 108.8 uW (flow bench, typical Liberty), with setup and
+hold slack of 7.897 and 0.096 ns.
+
+**Offset range.** The trim codes sat at 55, 56 and 53 of 0 to 63 before
+the lift, where the weights are measured, which left 7 to 10 codes (about
+2 to 2.8 sigma of the comparator's offset) above them, and one sample of 40
+at ss_cold could not be trimmed. The shift could not centre them: the
+untrimmed converter at ss_cold reads 63 at 0.05 V and 953 at 1.15 V (convert
+bench, extracted arrays, 28.2 LSB against the main row's 32), so moving its
+offset 8 codes lower would put the top 36 codes low. Neither plate can take
+more capacitance without moving the gain or the shift's lift. A group of 16
+units on the P array (t6), taken from the fixed group (72 to 56 units),
+rests at vref while the plates sample and falls to ground at the shift when
+trim_offset_extend is set, which lowers the P plate by 16 units, as lifting
+the N plate would. With the pin low the converter is as before, and both
+plates keep their totals. Offset codes run from 0 to 79: up to 63 on the N
+plate's groups, and from 64 with the extension and the code less 16 on the
+N groups. A part that needs the extension starts its conversion with the P
+plate some 19 mV lower; at 0 V of input that is below ground for the first
+step, which is far from forward-biasing a junction. The P array keeps its
+25 x 37 grid, with the new group in the last three rows beside the fine
+row (array_weights 0.328 % against 0.317 %, signoff run signoff/cdac.toml).
+
+**Yield after the change.** `make yield` (doc/yield.md) ran the model bench
+over 100 samples a corner with seed 4242, which CI does not use, at 8ec0eba:
+the largest DNL has a mean + 3 sigma of 0.347, 0.398 and 0.445 LSB at tt,
+ss_cold and ff_hot, SNDR a mean - 3 sigma of 57.77, 57.82 and 57.23 dB,
+and no sample misses a code or fails its trim. Three samples fail on their
+own, and the record lists them:
+
+- 42420081 at ss_cold, 0.619 LSB: its comparator's offset dips by 1.6 mV at
+  0.3 V of common mode (5.64, 4.16 and 5.76 mV at 0.2, 0.3 and 0.4 V), and
+  the last decisions of codes near 272 fall there. The same sample with its
+  offset held flat at its mean gives 0.305 LSB (model, scratch run on the
+  sample's block runs).
+- 42420098 at tt and ff_hot, 56.71 and 56.77 dB (DNL 0.368 and 0.331 LSB):
+  the same MIM draw at both corners puts step 7's groups at 7.18 and 7.19
+  units, about 3.6 sigma of their mean, while W7 stays 7 units in the
+  controller, so the error comes back at every transition of step 7 and the
+  spectrum carries it (SFDR 65.6 dB). With a flat offset the sample still
+  reads 57.47 dB at tt. W7 cannot be trimmed while it follows the fine
+  sub-DAC.
+
+The offset codes spread by 3.15, 3.17 and 3.60 codes (one sigma over the
+samples, comparator offset and MIM draws together), and the range 0 to 79
+leaves 7.1 to 7.7 sigma above their mean at the code before the lift and
+13.7 to 16.3 sigma below the lifted code. Samples reached code 64 before the
+lift at tt and ss_cold, so the extension took part.
+
+**W6 on the transistors at ff_hot.** In the clean-clone CI run at ed2ee38
+the weights bench at ff_hot trimmed W6 to 93 eighths (11.6 units), where
+tt and ss_cold gave 96 and the model's own trim at ff_hot 95, and every
+weight above it came out about 2.3 % low (W1 273.5 units; test_weights
+0.414 LSB, gain after trim -3.88 % against -1.61 % before). The forced-low
+residues of bit 6 read one to two codes lower than at tt, the forced-high
+ones alike. The same bench at ff_hot with reltol 1e-5 (a scratch copy of
+the converter decks, signoff sim) gave W6 95 and a table within a unit of
+the model's (W1 279.1 units, test_weights 0.311 LSB). On the model's
+nominal ff_hot sample the transistors' table of the CI run gives 0.503 LSB
+of DNL and the one at 1e-5 0.272 LSB, so the converter benches' default
+tolerance, which the review's case P3 names, now biases the trim at
+ff_hot. The dnl row judges the model's own trim and is not moved by it.
+The benches' tolerance is not changed here, and case P3 stays open.
+
+## Limits of dnl_fine
+
+The stretch row dnl_fine holds the worst of eight samples to 0.3 LSB. The
+yield puts the mean of the largest DNL at 0.221, 0.223 and 0.285 LSB at tt,
+ss_cold and ff_hot, with a sigma of 0.042, 0.058 and 0.053, so 3, 4 and 33
+of 100 samples exceed 0.3 LSB, and eight samples meet it at tt and ss_cold
+only by chance. The model's budget on the nominal block runs of that yield
+run (`scripts/dnl_budget.py`, 60 MIM seeds from 1000, each corner's nominal
+comparator) splits it:
+
+| largest DNL, LSB | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| no mismatch, noise removed | 0.145 | 0.192 | 0.303 |
+| the same without the floating plates' memory | 0.139 | 0.236 | 0.166 |
+| MIM mismatch with noise, mean | 0.263 | 0.241 | 0.320 |
+| MIM mismatch with noise, mean + 3 sigma | 0.399 | 0.385 | 0.471 |
+| MIM mismatch, noise removed, mean + 3 sigma | 0.379 | 0.460 | 0.574 |
+| the same without steps 1 to 5's mismatch | 0.393 | 0.429 | 0.554 |
+| the same without steps 6 to 10's mismatch | 0.429 | 0.463 | 0.547 |
+| the same without the memory | 0.401 | 0.474 | 0.452 |
+| the same without the memory and the threshold's curve | 0.433 | 0.497 | 0.426 |
+
+What limits it at each corner:
+
+- At every corner, the trim's resolution. Seven weights are rounded to
+  eighths and measured through four dither codes, so each carries up to a
+  sixteenth of a unit of rounding and the mean residues a quarter unit of
+  quantization. Without mismatch and noise the model still gives 0.145 and
+  0.192 LSB at tt and ss_cold, and no one group's mismatch moves the
+  statistics: removing either half of the steps' mismatch leaves mean + 3
+  sigma where it was within the spread of 60 seeds. The comparator's noise
+  dithers the trim, so the figure over seeds is lower with noise than
+  without it at ss_cold and ff_hot.
+- At ff_hot, the floating plates' memory as well: the threshold after a high
+  decision sits 0.06 to 0.12 mV above the threshold after a low one on
+  decisions that have no redundancy. It takes the nominal figure from 0.166
+  to 0.303 LSB and the mean over seeds, noise removed, from 0.226 to 0.294.
+- In single samples, the comparator's offset curve against common mode
+  (42420081 above) and large draws of the untrimmed steps 7 to 10.
+
+Meeting 0.3 LSB on every sample would need a finer trim (the table's eighth
+of a unit is the specification's) or more redundancy after the fine
+sub-DAC, so that W7 to W10 can be trimmed, and a lower memory at ff_hot.
+None of these was attempted.
+
 ## Simulation time
 
 Five conversions of the whole converter took 159 s of transient analysis at
@@ -668,6 +845,12 @@ six benches going. The clean-clone run at 0fe7e9e took 21 min 32 s (20 min
 5 s of adc rows, 51 s of faults): the weights benches 4 to 6 minutes, the dc
 benches 5 to 8, a model run 25 to 130 s, and every figure of values.csv as
 at 35998d2.
+
+**CI with W6 trimmed.** The trim forces bit 6 as well, two more test-mode
+conversions in each of its four decks. The clean-clone run at ed2ee38 took
+24 min 40 s on eight cores (22 min 31 s of adc rows, 67 s of faults) and
+170 minutes of CPU time (user), against 21 min 32 s at 0fe7e9e and 154
+minutes at e8cfb79.
 
 ## Benches and scripts
 
