@@ -25,7 +25,8 @@ from pathlib import Path
 import numpy as np
 
 from .blocks import describe, run_blocks
-from .code import EIGHTHS, LOWER_W3, NOMINAL_WEIGHTS, OFFSET_MID, TRIMMED, Setting, offset_pins
+from .code import (EIGHTHS, LOWER_W3, NOMINAL_WEIGHTS, OFFSET_MID, TRIMMED, TRIMMED_STEPS, Setting,
+                   offset_pins)
 from .extract import (RecordError, extract_weights, lifted_code, mean_residue, offset_code,
                       parse_records, weight_sequence)
 from .measure import (FULL_SCALE_CODES, MeasureError, array_groups, capacitance_weights, code_at,
@@ -242,7 +243,7 @@ print top_p_min_mv"""
 def write_table(folder, table, offset):
     """The trim pins' values, and the offset code they hold."""
     bits, extended = offset_pins(offset)
-    lines = ([f"trim_weight{index + 1} {table[index]}" for index in TRIMMED if index != LOWER_W3]
+    lines = ([f"trim_weight{index + 1} {table[index]}" for index in range(TRIMMED_STEPS)]
              + [f"trim_weight3_lower {table[LOWER_W3]}", f"trim_offset {bits}",
                 f"trim_offset_extend {extended}", f"offset_code {offset}"])
     (folder / "weight_table.txt").write_text("\n".join(lines) + "\n")
@@ -333,9 +334,9 @@ def sine_codes(core, table, offset, samples, cycles):
 def model_figures(core):
     """The model trims itself in test mode, then converts a ramp and a sine."""
     table, offset, residue = model.trim(core, NOMINAL_WEIGHTS, ZERO_LIFT_UNITS)
-    print("model trim table: " + " ".join(f"W{index + 1}={table[index]}" for index in TRIMMED
-                                          if index != LOWER_W3)
-          + f" W3_lower={table[LOWER_W3]} offset={offset} residue={residue:.3f} units")
+    weights = " ".join(f"W{index + 1}={table[index]}" for index in range(TRIMMED_STEPS))
+    print(f"model trim table: {weights} W3_lower={table[LOWER_W3]} offset={offset} "
+          f"residue={residue:.3f} units")
 
     ramp = np.linspace(0.0, core.vref, RAMP_POINTS)
     codes = core.codes(ramp, table, offset)

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 from radix_sar import model  # noqa: E402
 from radix_sar.bench import SINE_CYCLES, SINE_SAMPLES, ZERO_LIFT_UNITS, sine_codes  # noqa: E402
 from radix_sar.blocks import blocks_from_run  # noqa: E402
-from radix_sar.code import LOWER_W3, NOMINAL_WEIGHTS, TRIMMED  # noqa: E402
+from radix_sar.code import LOWER_W3, NOMINAL_WEIGHTS, TRIMMED_STEPS  # noqa: E402
 from radix_sar.measure import missing_codes, ramp_dnl, sine_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -128,15 +128,14 @@ def plots(run, doc, label):
     figure, axes = plt.subplots(1, 2, figsize=(7, 3))
     for index, (corner, folder) in enumerate(folders.items()):
         core, table, offset = trimmed_core(folder)
-        weights = [table[index] / 8 / model.NOMINAL_UNITS[index] - 1
-                   for index in TRIMMED if index != LOWER_W3]
+        weights = [table[index] / 8 / model.NOMINAL_UNITS[index] - 1 for index in range(TRIMMED_STEPS)]
         weights.append(table[LOWER_W3] / 8 / model.NOMINAL_UNITS[2] - 1)
         axes[0].plot(range(len(weights)), [100 * value for value in weights], "o-", label=corner)
         sndr, _ = sine_figures(sine_codes(core, table, offset, SINE_SAMPLES, SINE_CYCLES),
                                SINE_CYCLES)
         axes[1].bar(index, sndr)
-    axes[0].set_xticks(range(len(TRIMMED)), [f"W{index + 1}" for index in TRIMMED
-                                             if index != LOWER_W3] + ["W3 low"])
+    axes[0].set_xticks(range(TRIMMED_STEPS + 1),
+                       [f"W{index + 1}" for index in range(TRIMMED_STEPS)] + ["W3 low"])
     axes[0].set_ylabel("trimmed against nominal (%)")
     axes[0].legend()
     axes[0].grid(alpha=0.3)
