@@ -10,8 +10,7 @@ SEED = 20260
 CASES_PER_TABLE = 70
 ALTERNATE_LOW_WEIGHTS = (53, 30, 15, 9)
 
-TRIMMED = code.TRIMMED
-NOMINAL_TRIM = (tuple(code.NOMINAL_WEIGHTS[index] for index in TRIMMED), code.OFFSET_MID)
+NOMINAL_TRIM = (tuple(code.NOMINAL_WEIGHTS[index] for index in code.TRIMMED), code.OFFSET_MID)
 
 
 def trim_tables(rng):
