@@ -468,3 +468,9 @@ others of that review follow with the benches that show them.
        doc/yield.md (codes used 42 to 64 before the lift; the range leaves
        7.1 to 7.7 sigma of the codes' own spread above their mean and 13.7
        to 16.3 below); the logic bench's vectors (codes 64 to 79).
+   * - D1
+     - The datasheet gave gain and top code at ff_hot at the 1 ns step, no
+       vin source limit and no four-code mean for dc_linearity.
+     - low
+     - 0.25 ns figures at ff_hot, a 1 kohm source limit, the mean stated.
+     - Datasheet.

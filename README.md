@@ -59,16 +59,16 @@ and mismatch sample, on the extracted arrays.
 | Row | Limit | Figure | Corners | Bench | From |
 |---|---|---|---|---|---|
 | main_tt, main: untrimmed code against Vin/LSB, five DC inputs | at most 32 LSB | 20.3, 28.3, 21.3 LSB | tt, ss_cold, ff_hot | convert | extracted arrays |
-| dc_linearity: trimmed codes at eight inputs, end-point line | at most 2 LSB | 0.32, 0.38, 0.62 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
+| dc_linearity: end-point error of each of eight levels' mean of four trimmed codes a quarter LSB apart | at most 2 LSB | 0.32, 0.38, 0.69† LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
 | test_weights: worst of W1 to W4 against the extracted array | at most 1 LSB | 0.206, 0.207, 0.414 LSB | tt, ss_cold, ff_hot | weights | extracted arrays |
 | test_weights_mismatch (project's row) | at most 1 LSB | 0.100, 0.094 LSB | tt, 2 samples | weights | extracted arrays |
 | dnl: largest DNL after the model's trim | at most 0.5 LSB | 0.27, 0.29, 0.38 LSB, worst of 8 samples | tt, ss_cold, ff_hot | model | model |
 | dnl and sndr over 100 mismatch samples a corner (`make yield`, a seed that CI does not use) | DNL mean + 3 sigma at most 0.5 LSB; SNDR mean - 3 sigma at least 57 dB | 0.35, 0.40, 0.45 LSB; 57.77, 57.82, 57.23 dB | tt, ss_cold, ff_hot | model | model |
 | missing_codes | 0 | 0 in every sample | tt, ss_cold, ff_hot | model | model |
 | sndr: -1 dBFS near 10 kHz after trim | at least 57 dB | 58.89, 59.21, 58.63 dB | tt, ss_cold, ff_hot | model | model |
-| model_agreement: model against transistors at the dc levels | at most 1 LSB | 0.25, 0.5, 0.25 LSB | tt, ss_cold, ff_hot | dc | model and extracted arrays |
-| range_top, range_bottom (project's rows) | at most 1022; at least 1 | 992, 973, 987; 3, 2, 4 | tt, ss_cold, ff_hot | dc | extracted arrays |
-| gain, offset, residual_offset (reported) | none | gain -3.39, -5.13, -3.88 %; offset 22.75, 24.25, 21.75 LSB; residual 3, 2, 4 LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
+| model_agreement: model against transistors at the dc levels | at most 1 LSB | 0.25, 0.5, 0.75† LSB | tt, ss_cold, ff_hot | dc | model and extracted arrays |
+| range_top, range_bottom (project's rows) | at most 1022; at least 1 | 992, 973, 1003†; 3, 2, 3† | tt, ss_cold, ff_hot | dc | extracted arrays |
+| gain, offset, residual_offset (reported) | none | gain -3.39, -5.13, -2.39† %; offset 22.75, 24.25, 21.75 LSB; residual 3, 2, 3† LSB | tt, ss_cold, ff_hot | dc | extracted arrays |
 | threshold_spread (project's row) | at most 0.35 mV | 0.068, 0.061, 0.175 mV | tt, ss_cold, ff_hot | threshold | extracted arrays |
 | comparator_resolve: 0.6 mV of either sign | at most 10 ns | 5.5, 4.8, 8.0 ns at 0.15, 0.4, 0.7 V | ss_cold | comparator | schematic |
 | comparator_offset: sigma of 30 fixed-seed samples | at most 6 mV | 4.18 mV | tt | comparator_offset | schematic |
@@ -87,10 +87,14 @@ and mismatch sample, on the extracted arrays.
 
 The figures come from the sign-off run of `make check` on a clean clone at
 commit ed2ee38 (`signoff run signoff/adc.toml`: SIGNOFF PASS, every row met;
-`signoff run signoff/cdac.toml`: SIGNOFF PASS). The yield row comes from
-`make yield` at 8ec0eba, whose model and benches are those of ed2ee38
-(`doc/yield.md`). The commits after ed2ee38 change only the documents and the
-model's long records. signoff's own tables call the
+`signoff run signoff/cdac.toml`: SIGNOFF PASS), except those marked †,
+which come from one dc bench run at ff_hot with a 0.25 ns maximum step
+(`RADIX_SAR_STEP_NS=0.25 signoff sim signoff/adc.toml dc --corner ff_hot`
+at c09a64c, extracted arrays). The benches' 1 ns step reads every weight
+about 1.6 % low at ff_hot, so CI prints a gain of -3.88 % and 987 at 1.2 V
+there. The yield row comes from `make yield` at 8ec0eba, whose model and
+benches are those of ed2ee38 (`doc/yield.md`). The commits after ed2ee38
+change only the documents and the model's long records. signoff's own tables call the
 analog runs schematic, since every transistor is; the arrays in them are the
 extracted ones. The model's long records, DNL and INL over the whole range
 and 65536-sample spectra, are in `doc/linearity.md` and `doc/spectrum.md`;

@@ -14,7 +14,7 @@ offset against common mode are calibrated away.
 
 | pin | direction | width | function |
 |---|---|---|---|
-| vin | analog in | 1 | input, 0 to 1.2 V against gnd_sense |
+| vin | analog in | 1 | input, 0 to 1.2 V against gnd_sense; the figures hold with the input driven through at most 1 kohm, as the benches drive it, and a source of higher impedance, such as a resistive divider, must be buffered |
 | gnd_sense | analog in | 1 | ground of the input; both plates sample it in test mode |
 | vref | analog in | 1 | 1.2 V reference, decoupled on chip (ref_decap) |
 | vdd, vss | supply | 1 each | 1.62 to 1.98 V |
@@ -80,6 +80,8 @@ weights. The transistor runs take each case once.
 
 Figures of the sign-off run of the clean-clone CI run at commit ed2ee38,
 and of `make yield` (100 mismatch samples a corner, model, doc/yield.md).
+Those marked † come from one dc bench run at ff_hot with a 0.25 ns maximum
+step (RADIX_SAR_STEP_NS=0.25, at c09a64c, extracted arrays).
 "Extracted arrays" means the transistors on the schematic with both drawn
 capacitor arrays extracted; "model" means the behavioural model with its
 parameters from block runs at the same corner and mismatch sample.
@@ -92,13 +94,13 @@ parameters from block runs at the same corner and mismatch sample.
 | SNDR, -1 dBFS, 10.01 kHz, 4096 samples | at least 57 dB | 58.89 dB | 59.21 dB | 58.63 dB | model |
 | SNDR, mean - 3 sigma of 100 samples | at least 57 dB | 57.77 dB | 57.82 dB | 57.23 dB | model |
 | SFDR, same record | 72 dB (stretch) | 69.1 dB | 69.2 dB | 73.4 dB | model |
-| trimmed codes at eight DC inputs against the end-point line | within 2 LSB | 0.32 LSB | 0.38 LSB | 0.62 LSB | extracted arrays |
+| end-point error of each of eight DC levels' mean of four trimmed codes a quarter LSB apart | within 2 LSB | 0.32 LSB | 0.38 LSB | 0.69 LSB † | extracted arrays |
 | test-mode weights W1 to W4 against the array | within 1 LSB | 0.21 LSB | 0.21 LSB | 0.41 LSB | extracted arrays |
-| model codes against the transistors' at the same eight inputs | within 1 LSB | 0.25 LSB | 0.5 LSB | 0.25 LSB | model and extracted arrays |
-| gain error after trim | reported | -3.39 % | -5.13 % | -3.88 % | extracted arrays |
+| model codes against the transistors' at the same eight inputs | within 1 LSB | 0.25 LSB | 0.5 LSB | 0.75 LSB † | model and extracted arrays |
+| gain error after trim | reported | -3.39 % | -5.13 % | -2.39 % † | extracted arrays |
 | offset before trim, code 32 | reported | 22.75 LSB | 24.25 LSB | 21.75 LSB | extracted arrays |
 | offset codes, mean and sigma over 100 samples, lifted | 0 to 79 | 50.7, 3.15 | 51.6, 3.17 | 49.4, 3.60 | model |
-| code at 0 V and at 1.2 V after trim | 1 to 1022 | 3, 992 | 2, 973 | 4, 987 | extracted arrays |
+| code at 0 V and at 1.2 V after trim | 1 to 1022 | 3, 992 | 2, 973 | 3, 1003 † | extracted arrays |
 | comparator threshold on the floating plates, spread over 0.2 to 0.7 V and either previous decision | at most 0.35 mV | 0.068 mV | 0.061 mV | 0.175 mV | extracted arrays |
 | comparator offset sigma (30 samples) | at most 6 mV | 4.18 mV | | | schematic |
 | comparator noise, a .noise estimate | at most 0.25 mV rms | 0.168 mV | | 0.228 mV | schematic |
